@@ -30,21 +30,21 @@ Vck clks 0 PULSE(0 {vdd} 0.2n 50p 50p {tclk/2 - 50p} {tclk})
 Rck clks clk 50
 * staircase: level k from tw + (4k - 1) T + 3.5 ns, 50 ps steps
 Vvin vins 0 PWL(0 {vrefn + 0.5*lsb}
-+ {tw + 15*tclk + 3.5n} {vrefn + 0.5*lsb} {tw + 15*tclk + 3.55n} {vrefn + 1.5*lsb}
-+ {tw + 31*tclk + 3.5n} {vrefn + 1.5*lsb} {tw + 31*tclk + 3.55n} {vrefn + 2.5*lsb}
-+ {tw + 47*tclk + 3.5n} {vrefn + 2.5*lsb} {tw + 47*tclk + 3.55n} {vrefn + 3.5*lsb}
-+ {tw + 63*tclk + 3.5n} {vrefn + 3.5*lsb} {tw + 63*tclk + 3.55n} {vrefn + 4.5*lsb}
-+ {tw + 79*tclk + 3.5n} {vrefn + 4.5*lsb} {tw + 79*tclk + 3.55n} {vrefn + 5.5*lsb}
-+ {tw + 95*tclk + 3.5n} {vrefn + 5.5*lsb} {tw + 95*tclk + 3.55n} {vrefn + 6.5*lsb}
-+ {tw + 111*tclk + 3.5n} {vrefn + 6.5*lsb} {tw + 111*tclk + 3.55n} {vrefn + 7.5*lsb}
-+ {tw + 127*tclk + 3.5n} {vrefn + 7.5*lsb} {tw + 127*tclk + 3.55n} {vrefn + 8.5*lsb}
-+ {tw + 143*tclk + 3.5n} {vrefn + 8.5*lsb} {tw + 143*tclk + 3.55n} {vrefn + 9.5*lsb}
-+ {tw + 159*tclk + 3.5n} {vrefn + 9.5*lsb} {tw + 159*tclk + 3.55n} {vrefn + 10.5*lsb}
-+ {tw + 175*tclk + 3.5n} {vrefn + 10.5*lsb} {tw + 175*tclk + 3.55n} {vrefn + 11.5*lsb}
-+ {tw + 191*tclk + 3.5n} {vrefn + 11.5*lsb} {tw + 191*tclk + 3.55n} {vrefn + 12.5*lsb}
-+ {tw + 207*tclk + 3.5n} {vrefn + 12.5*lsb} {tw + 207*tclk + 3.55n} {vrefn + 13.5*lsb}
-+ {tw + 223*tclk + 3.5n} {vrefn + 13.5*lsb} {tw + 223*tclk + 3.55n} {vrefn + 14.5*lsb}
-+ {tw + 239*tclk + 3.5n} {vrefn + 14.5*lsb} {tw + 239*tclk + 3.55n} {vrefn + 15.5*lsb})
++ {tw + 3*tclk + 3.5n} {vrefn + 0.5*lsb} {tw + 3*tclk + 3.55n} {vrefn + 1.5*lsb}
++ {tw + 7*tclk + 3.5n} {vrefn + 1.5*lsb} {tw + 7*tclk + 3.55n} {vrefn + 2.5*lsb}
++ {tw + 11*tclk + 3.5n} {vrefn + 2.5*lsb} {tw + 11*tclk + 3.55n} {vrefn + 3.5*lsb}
++ {tw + 15*tclk + 3.5n} {vrefn + 3.5*lsb} {tw + 15*tclk + 3.55n} {vrefn + 4.5*lsb}
++ {tw + 19*tclk + 3.5n} {vrefn + 4.5*lsb} {tw + 19*tclk + 3.55n} {vrefn + 5.5*lsb}
++ {tw + 23*tclk + 3.5n} {vrefn + 5.5*lsb} {tw + 23*tclk + 3.55n} {vrefn + 6.5*lsb}
++ {tw + 27*tclk + 3.5n} {vrefn + 6.5*lsb} {tw + 27*tclk + 3.55n} {vrefn + 7.5*lsb}
++ {tw + 31*tclk + 3.5n} {vrefn + 7.5*lsb} {tw + 31*tclk + 3.55n} {vrefn + 8.5*lsb}
++ {tw + 35*tclk + 3.5n} {vrefn + 8.5*lsb} {tw + 35*tclk + 3.55n} {vrefn + 9.5*lsb}
++ {tw + 39*tclk + 3.5n} {vrefn + 9.5*lsb} {tw + 39*tclk + 3.55n} {vrefn + 10.5*lsb}
++ {tw + 43*tclk + 3.5n} {vrefn + 10.5*lsb} {tw + 43*tclk + 3.55n} {vrefn + 11.5*lsb}
++ {tw + 47*tclk + 3.5n} {vrefn + 11.5*lsb} {tw + 47*tclk + 3.55n} {vrefn + 12.5*lsb}
++ {tw + 51*tclk + 3.5n} {vrefn + 12.5*lsb} {tw + 51*tclk + 3.55n} {vrefn + 13.5*lsb}
++ {tw + 55*tclk + 3.5n} {vrefn + 13.5*lsb} {tw + 55*tclk + 3.55n} {vrefn + 14.5*lsb}
++ {tw + 59*tclk + 3.5n} {vrefn + 14.5*lsb} {tw + 59*tclk + 3.55n} {vrefn + 15.5*lsb})
 Rvin vins vin 50
 * reset: low for the first two cycles
 Vrst rst_n 0 PWL(0 0 8.2n 0 8.25n {vdd})
@@ -66,7 +66,7 @@ Cd1 d1 vss 5f
 Cd2 d2 vss 5f
 Cd3 d3 vss 5f
 .save v(d0) v(d1) v(d2) v(d3) v(vins) v(clkd) v(xadc.aze) v(xadc.az) v(xadc.cmp) v(xadc.lat)
-+ v(q1) v(q4) v(q8) v(q12) v(q15) i(vdd) i(vrp) i(vrn) i(vbs)
++ v(q1) v(q4) v(q8) v(q12) v(q15) v(vdd) v(vrps) v(vrns) v(bsup) i(vdd) i(vrp) i(vrn) i(vbs)
 .control
 set num_threads=1
 tran 10p $&tstopc

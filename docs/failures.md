@@ -26,3 +26,13 @@ Each design failure met, its cause and its fix (or its state where the fix is st
    VIN moved at 2.7 ns, still inside az, and the fourth lat edge fell outside the run, so
    the measure failed. Fix open: lat must be 0.6 ns or more (clkgen), and the VIN steps go
    in cmp measured from the phases, not from clk.
+7. **Comparisons in the control language read as redirects.** `let code = (b0 > vhalf)` and
+   `if code <> expect` in the staircase deck: ngspice took `>` as an output redirect and the
+   check loop stopped with "ambiguous output redirect" after a 14-minute transient. Fix: the
+   decks use the operators gt, lt, ne and le in .control.
+8. **Staircase held each level 16 cycles, not 4.** The first complete tt run returned all 64
+   codes right but covered only levels 0 to 3 (PWL breakpoints at 16k - 1 periods). Cause:
+   a slip in the breakpoints. Fix: level k starts at (4k - 1) periods after warm-up; the run
+   now covers all 16 levels. The read-back of each sample's level and code in the log showed it.
+9. **Power not computed.** The deck saved only the supply currents, so the power expression
+   (which needs the source voltages too) had no vectors. Fix: the source nodes are saved.
