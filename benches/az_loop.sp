@@ -4,14 +4,73 @@
 * VIN + VDD as the bootstrap holds it in az) and on tap 8 (through a tgate), the
 * StrongARM load in precharge and its SR latch. Both feedback paths are broken by
 * DC-closed probes driven in anti-phase; Tian's method (benches/lib/tian_pm.inc)
-* gives the loop gain. Schematic figures.
+* gives the loop gain. The preamp is biased by the bias tree (its other 14 branches
+* loaded as the slices load them), and the VIN switch's gate sits at the level the
+* bootstrap holds in az at this corner, read from a short transient of clkgen and
+* bootstrap loaded with 15 switch gates (R23). Schematic figures.
 .param vtap = {vrefn + 8*(vrefp - vrefn)/16}
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-* bench bias: the tree's 10 uA and 5 uA branch currents, from a 50 uA-class source
+.param tclk = {1/fclk}
+.csparam vhalf = {vdd/2}
+.csparam tstopb = {3*tclk + 0.2n}
+.options method=trap reltol=1e-3
+
+* bias tree from the bench's 50 uA, branch 8 to the preamp
 Vbs bsup 0 {vdd}
-Iib bsup ib {ibias/5}
-Iibl ibl 0 {ibias/10}
+Ibias bsup ibias {ibias}
+Xbias ibias ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib ib9 ib10 ib11 ib12 ib13 ib14 ib15
++ ibl1 ibl2 ibl3 ibl4 ibl5 ibl6 ibl7 ibl ibl9 ibl10 ibl11 ibl12 ibl13 ibl14 ibl15 vdd vss biastree
+XMib1 ib1 ib1 vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMib2 ib2 ib2 vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMib3 ib3 ib3 vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMib4 ib4 ib4 vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMib5 ib5 ib5 vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMib6 ib6 ib6 vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMib7 ib7 ib7 vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMib9 ib9 ib9 vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMib10 ib10 ib10 vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMib11 ib11 ib11 vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMib12 ib12 ib12 vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMib13 ib13 ib13 vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMib14 ib14 ib14 vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMib15 ib15 ib15 vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMil1 ibl1 ibl1 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMil2 ibl2 ibl2 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMil3 ibl3 ibl3 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMil4 ibl4 ibl4 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMil5 ibl5 ibl5 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMil6 ibl6 ibl6 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMil7 ibl7 ibl7 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMil9 ibl9 ibl9 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMil10 ibl10 ibl10 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMil11 ibl11 ibl11 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMil12 ibl12 ibl12 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMil13 ibl13 ibl13 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMil14 ibl14 ibl14 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMil15 ibl15 ibl15 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* bootstrap level in az: clkgen and bootstrap with 15 VIN switch gates on vgb
+Vck clks 0 PULSE(0 {vdd} 0.2n 50p 50p {tclk/2 - 50p} {tclk})
+Rck clks clk 50
+Xclk clk az az_b aze aze_b cmp cmp_b lat clkd vdd vss clkgen
+Xboot vin az az_b vgb vdd vss bootstrap
+XMg1 sw1 vgb vin vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMg2 sw2 vgb vin vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMg3 sw3 vgb vin vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMg4 sw4 vgb vin vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMg5 sw5 vgb vin vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMg6 sw6 vgb vin vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMg7 sw7 vgb vin vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMg8 sw8 vgb vin vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMg9 sw9 vgb vin vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMg10 sw10 vgb vin vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMg11 sw11 vgb vin vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMg12 sw12 vgb vin vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMg13 sw13 vgb vin vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMg14 sw14 vgb vin vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMg15 sw15 vgb vin vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Cwvg vgb vss 45f
 * VIN through 50 ohm, the tap from a source of the ladder's impedance (~400 ohm at tap 8)
 Vvin vins 0 {vtap}
 Rvin vins vin 50
@@ -38,5 +97,21 @@ Cwinp lp_p vss 2f
 Cwinn lp_n vss 2f
 Cwop outp vss 3f
 Cwon outn vss 3f
+.control
+set num_threads=1
+tran 10p $&tstopb
+let tazr = -1
+let tazf = -1
+meas tran tazr when v(az)=$&vhalf rise=2
+meas tran tazf when v(az)=$&vhalf fall=1 from=$&tazr
+if tazf le tazr
+  echo "az_loop: no az pulse in the bootstrap transient"
+  quit 1
+end
+let tmid = (tazr + tazf)/2
+meas tran vg_az find v(vgb) at=$&tmid
+print vg_az
+alter vg dc = $&vg_az
+.endc
 .include $ROOT/benches/lib/tian_pm.inc
 .end

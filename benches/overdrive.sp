@@ -3,15 +3,18 @@
 * Cycles (T = 4 ns, clk rises at 0.2 ns + nT): VIN = VREFN (q = 0), tap + 4 mV (q = 1
 * expected), VREFP (q = 1), tap - 4 mV (q = 0 expected). VIN moves 2.7 ns into a
 * cycle, in cmp, and is tracked in the next az.
-* A decision is right when q holds the expected value after lat and the losing
-* StrongARM output has fallen below 0.1 VDD before lat falls (50%).
-* Prints wrong_decisions (0..2), t_dec_ps (lat rise to q at 50%, worst of the two)
-* and slack_ps (lat fall minus the StrongARM's resolution, worst). Schematic figures.
+* A decision is right when q holds the expected value when lat falls and the losing
+* StrongARM output has fallen below 0.1 VDD before then. Edges are counted from the
+* sampling instants (aze falls), never from t = 0, where lat is already high (R20).
+* Prints wrong_decisions (0..2), t_dec_ps (lat rise to q at 50%, worst of the two),
+* slack_ps (lat fall minus the StrongARM's resolution, worst) and the effective
+* overdrive at each sampling instant, v(vin) - v(t8). Schematic figures.
 .param vtap = {vrefn + 8*(vrefp - vrefn)/16}
 .param od = 4m
 .csparam vhalf = {vdd/2}
 .csparam vlow = {0.1*vdd}
 .csparam tper = {1/fclk}
+.options method=trap reltol=1e-3
 .include $ROOT/benches/lib/slice_tb.inc
 Vvin vins 0 PWL(0 {vrefn} 2.7n {vrefn} 2.8n {vtap + od} 6.7n {vtap + od} 6.8n {vrefp}
 + 10.7n {vrefp} 10.8n {vtap - od})
@@ -19,68 +22,68 @@ Rvin vins vin 50
 .save v(q) v(lat) v(aze) v(xs8.sa_n) v(xs8.sa_p) v(vin) v(t8)
 .control
 set num_threads=1
-tran 5p 16.6n
-* cycle 1 (+4 mV): lat's second rise and fall; q must rise; sa_n falls
-let wrong = 0
+tran 10p 17.4n
+
+* sampling instants of the +4 mV and -4 mV cycles (second and fourth aze falls)
+let ts1 = -1
+let ts3 = -1
+meas tran ts1 when v(aze)=$&vhalf fall=2
+meas tran ts3 when v(aze)=$&vhalf fall=4
+
+* the lat pulse that decides each sample, and the decision inside it
+let tlr1 = -1
+let tlf1 = -1
+let tlr3 = -1
+let tlf3 = -1
+meas tran tlr1 when v(lat)=$&vhalf rise=1 from=$&ts1
+meas tran tlf1 when v(lat)=$&vhalf fall=1 from=$&tlr1
+meas tran tlr3 when v(lat)=$&vhalf rise=1 from=$&ts3
+meas tran tlf3 when v(lat)=$&vhalf fall=1 from=$&tlr3
 let tq1 = -1
 let tres1 = -1
 let tq3 = -1
 let tres3 = -1
-meas tran tlr1 when v(lat)=$&vhalf rise=2
-meas tran tlf1 when v(lat)=$&vhalf fall=2
-meas tran tlr3 when v(lat)=$&vhalf rise=4
-meas tran tlf3 when v(lat)=$&vhalf fall=4
 meas tran tq1 when v(q)=$&vhalf rise=1 from=$&tlr1
 meas tran tres1 when v(xs8.sa_n)=$&vlow fall=1 from=$&tlr1
 meas tran tq3 when v(q)=$&vhalf fall=1 from=$&tlr3
 meas tran tres3 when v(xs8.sa_p)=$&vlow fall=1 from=$&tlr3
-let tr1 = tlr1 + tper/4
-let tr3 = tlr3 + tper/4
-meas tran q1 find v(q) at=$&tr1
-meas tran q3 find v(q) at=$&tr3
-meas tran ts1 when v(aze)=$&vhalf fall=2
-meas tran ts3 when v(aze)=$&vhalf fall=4
+let q1 = -1
+let q3 = -1
+meas tran q1 find v(q) at=$&tlf1
+meas tran q3 find v(q) at=$&tlf3
+
+* effective overdrive at each sampling instant
+let vin1 = -1
+let vtp1 = -1
+let vin3 = -1
+let vtp3 = -1
 meas tran vin1 find v(vin) at=$&ts1
 meas tran vtp1 find v(t8) at=$&ts1
 meas tran vin3 find v(vin) at=$&ts3
 meas tran vtp3 find v(t8) at=$&ts3
-if q1 lt vhalf
-  let wrong = wrong + 1
-else
-  if tres1 lt 0
-    let wrong = wrong + 1
-  else
-    if tres1 gt tlf1
-      let wrong = wrong + 1
-    end
-  end
-end
-if q3 gt vhalf
-  let wrong = wrong + 1
-else
-  if tres3 lt 0
-    let wrong = wrong + 1
-  else
-    if tres3 gt tlf3
-      let wrong = wrong + 1
-    end
-  end
-end
-let wrong_decisions = wrong
-let t_dec_ps = 1e12*(tq1 - tlr1)
-if tq3 - tlr3 gt tq1 - tlr1
-  let t_dec_ps = 1e12*(tq3 - tlr3)
-end
-let slack_ps = 1e12*(tlf1 - tres1)
-if tlf3 - tres3 lt tlf1 - tres1
-  let slack_ps = 1e12*(tlf3 - tres3)
-end
-let od_pos_mv = 1000*(vin1 - vtp1)
-let od_neg_mv = 1000*(vin3 - vtp3)
+
+* a decision is right only if q is right and the StrongARM resolved inside lat
+let ok1 = (ts1 gt 0) * (tlf1 gt tlr1) * (tlr1 gt ts1) * (q1 gt vhalf) * (tres1 gt tlr1) * (tres1 lt tlf1)
+let ok3 = (ts3 gt 0) * (tlf3 gt tlr3) * (tlr3 gt ts3) * (q3 ge 0) * (q3 lt vhalf) * (tres3 gt tlr3) * (tres3 lt tlf3)
+let wrong_decisions = 2 - ok1 - ok3
 print wrong_decisions
-print t_dec_ps
-print slack_ps
-print od_pos_mv
-print od_neg_mv
+if ok1 * ok3 = 1
+  let t_dec_ps = 1e12*(tq1 - tlr1)
+  if tq3 - tlr3 gt tq1 - tlr1
+    let t_dec_ps = 1e12*(tq3 - tlr3)
+  end
+  let slack_ps = 1e12*(tlf1 - tres1)
+  if tlf3 - tres3 lt tlf1 - tres1
+    let slack_ps = 1e12*(tlf3 - tres3)
+  end
+  print t_dec_ps
+  print slack_ps
+end
+if (vin1 gt 0) * (vtp1 gt 0) * (vin3 gt 0) * (vtp3 gt 0) = 1
+  let od_pos_mv = 1000*(vin1 - vtp1)
+  let od_neg_mv = 1000*(vin3 - vtp3)
+  print od_pos_mv
+  print od_neg_mv
+end
 .endc
 .end

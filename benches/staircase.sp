@@ -6,8 +6,8 @@
 * fall, is registered by the next clkd rise and appears on d after the second; d is read
 * half a period after that edge. The expected code is read from the source's level at
 * the sampling instant: floor((VIN - VREFN) / LSB).
-* code_errors = wrong or unread codes (of 64); power_mw = mean power over the staircase
-* from the supply, both references and the bias source. Schematic figures.
+* code_errors = 64 minus the codes read right (R19); power_mw = mean power over the
+* staircase from the supply, both references and the bias source. Schematic figures.
 .include $ROOT/spice/flash4.spice
 .param tclk = {1/fclk}
 .param lsb = {(vrefp - vrefn)/16}
@@ -18,6 +18,9 @@
 .csparam tclkc = {tclk}
 .csparam twc = {tw}
 .csparam tstopc = {tw + 68*tclk}
+* trap with reltol 1e-3 and the 10 ps step cap of the tran line (R17): no code moved
+* against gear with reltol 1e-4 (doc/ci-times.md)
+.options method=trap reltol=1e-3
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vrp vrps 0 {vrefp}
@@ -72,12 +75,18 @@ set num_threads=1
 tran 10p $&tstopc
 write staircase.raw v(d0) v(d1) v(d2) v(d3) v(vins) v(clkd) v(xadc.aze) v(xadc.az) v(xadc.cmp) v(xadc.lat) v(q1) v(q4) v(q8) v(q12) v(q15)
 let ptot = -(v(vdd)*i(vdd) + v(vrps)*i(vrp) + v(vrns)*i(vrn) + v(bsup)*i(vbs))
-let errs = 0
+
+* check each sample at the stated latency; a code counts only when every measure
+* behind it succeeded (a failed meas keeps its old value, so each is preset)
+let right = 0
 let n = 0
-let nfirst = 0
-meas tran tfirst when v(xadc.aze)=$&vhalf fall=1 from=$&twc
+let pstart = -1
+let pend = -1
 while n lt 64
   let nn = n + 1
+  let ts = -1
+  let vsamp = -1
+  let tc2 = -1
   meas tran ts when v(xadc.aze)=$&vhalf fall=$&nn from=$&twc
   meas tran vsamp find v(vins) at=$&ts
   meas tran tc2 when v(clkd)=$&vhalf rise=2 from=$&ts
@@ -92,9 +101,15 @@ while n lt 64
   meas tran b3 find v(d3) at=$&tread
   let code = (b0 gt vhalf) + 2*(b1 gt vhalf) + 4*(b2 gt vhalf) + 8*(b3 gt vhalf)
   let expect = floor((vsamp - vrefnc)/lsbc)
-  if code ne expect
-    let errs = errs + 1
-    echo "code error: sample $&n expected $&expect read $&code"
+  let measured = (ts gt 0) * (vsamp gt 0) * (tc2 gt ts) * (b0 ge 0) * (b1 ge 0) * (b2 ge 0) * (b3 ge 0)
+  if measured = 0
+    echo "sample $&n: not measured"
+  else
+    if code = expect
+      let right = right + 1
+    else
+      echo "code error: sample $&n expected $&expect read $&code"
+    end
   end
   if n = 0
     let pstart = ts
@@ -102,10 +117,21 @@ while n lt 64
   let pend = ts
   let n = n + 1
 end
-meas tran pavg avg ptot from=$&pstart to=$&pend
-let code_errors = errs
-let power_mw = 1000*pavg
+
+* code_errors counts down from 64, so a run that did not simulate cannot pass
+let code_errors = 64 - right
+let codes_right = right
+print codes_right
 print code_errors
-print power_mw
+let pavg = -1
+if pend gt pstart
+  meas tran pavg avg ptot from=$&pstart to=$&pend
+end
+if pavg gt 0
+  let power_mw = 1000*pavg
+  print power_mw
+else
+  echo "power not measured"
+end
 .endc
 .end

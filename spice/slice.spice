@@ -11,12 +11,10 @@
 .subckt slice vin vgate tap_lo tap az az_b aze aze_b cmp cmp_b lat ib ibl q vdd vss
 * ladder segment k with its tap decoupling
 Xseg tap_lo tap vss ladder_seg
-* defined start (R18): at t = 0 clk is low, so the slice is in cmp with lat high. The
-* preamp gates float (open feedback switches) and the StrongARM and SR latch are
-* bistable with no input, so the operating point has no unique solution and fails at
-* ss_cold. The gates start at the auto-zero level and the latches resolved to q = 0;
-* the first conversion is warm-up.
-.ic v(inp)=0.8 v(inn)=0.8 v(sa_p)=0 v(sa_n)={vdd} v(q)=0 v(qb)={vdd}
+* defined start (R18): at t = 0 clk is low, so the slice is in cmp with lat high and
+* the SR latch, with no decision yet, has no unique operating point; at ss_cold the
+* solver fails on it. It starts resolved to q = 0; the first conversion is warm-up.
+.ic v(q)=0 v(qb)={vdd}
 * input capacitors: 8.2u x 8.2u cap_cmim ~100 fF each (kT/C 0.2 mV; with the pair's
 * Cgs ~25 fF and the switches, alpha ~0.75). Top plate (PLUS) at the preamp gate,
 * the bottom plate, with its larger parasitic, on the driven side (bottom-plate sampling).

@@ -6,8 +6,8 @@
 * on the supply and the replica level, never on the tap, which in flash4 sees only
 * C- and C+ (R22).
 .subckt slice_load vin vgate tap az az_b aze aze_b cmp cmp_b lat ib ibl vdd vss
-* defined start as in slice (R18): floating top plates, latches resolved as their inputs decide
-.ic v(tp)=0.8 v(tn)=0.8 v(sa_n)=0 v(sa_p)={vdd} v(q)={vdd} v(qb)=0
+* defined start as in slice (R18): the SR latch resolved as its inputs decide
+.ic v(q)={vdd} v(qb)=0
 XMs xp vgate vin vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCp tp xp cap_cmim w=8.2u l=8.2u
 XCn tn xn cap_cmim w=8.2u l=8.2u
