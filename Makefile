@@ -16,7 +16,7 @@ XSCHEM   := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set
 B ?= staircase
 C ?= tt
 
-.PHONY: all netlists cosim enc-vectors test-measure bench test clean
+.PHONY: all netlists cosim enc-vectors test-measure test-knee bench test clean
 all: netlists cosim
 
 netlists: $(NETLISTS)
@@ -61,10 +61,26 @@ test-measure:
 	@awk '/^loop_gain_dc =/{g=$$3} /^fc_mhz =/{f=$$3} /^pm_deg =/{p=$$3} END{ok=(g>6.93&&g<7.07&&f>385.9&&f<393.7&&p>43.92&&p<44.92); printf "tian_two_pole: gain %s fc %s MHz pm %s deg (expected 7, 389.8, 44.42): %s\n", g, f, p, ok?"pass":"FAIL"; exit !ok}' build/tian_two_pole.log
 	@if (cd tests/cases && ngspice -b tian_no_crossover.sp > ../../build/tian_no_crossover.log 2>&1); then echo "tian_no_crossover: measurement did not fail: FAIL"; exit 1; else echo "tian_no_crossover: measurement failed as it must: pass"; fi
 
+# known-answer cases of the tail-margin knee (benches/lib/knee.inc): a square-law device
+# with channel-length modulation reads its Vdsat less lambda Vdsat^2 / (2 (1 + lambda
+# Vdsat)) within 1 mV and follows a 50 mV shift of Vdsat; a device with no knee in the
+# sweep must leave the knee unmeasured; az_op's replica must be the preamp's M3.
+test-knee: build/xschem/preamp.spice
+	@mkdir -p build
+	@cd tests/cases && ngspice -b knee_square_law.sp > ../../build/knee_square_law.log 2>&1 || { echo "knee_square_law: ngspice failed"; exit 1; }
+	@awk '/^knee_v = /{k=$$3} /^knee_shifted_v = /{s=$$3} END{d=1000*(s-k); ok=(k>0.19423&&k<0.19623&&s>0.24163&&s<0.24363&&d>46.9&&d<47.9); printf "knee_square_law: knee %s V, shifted %s V, shift %.2f mV (expected 0.19523, 0.24263, 47.40): %s\n", k, s, d, ok?"pass":"FAIL"; exit !ok}' build/knee_square_law.log
+	@cd tests/cases && ngspice -b knee_none.sp > ../../build/knee_none.log 2>&1 || { echo "knee_none: ngspice failed"; exit 1; }
+	@if grep -q '^No. of Data Rows : 351' build/knee_none.log && grep -q '^knee: .*no knee in the sweep' build/knee_none.log && ! grep -q '^knee_v *=' build/knee_none.log; \
+	  then echo "knee_none: knee refused, as it must be: pass"; else echo "knee_none: sweep not run or a knee read: FAIL"; exit 1; fi
+	@m3=$$(awk '$$1 == "XM3" {$$1 = $$2 = $$3 = $$4 = $$5 = ""; print}' build/xschem/preamp.spice); \
+	  replica=$$(awk '$$1 == "XMknee" {$$1 = $$2 = $$3 = $$4 = $$5 = ""; print}' benches/az_op.sp); \
+	  if [ -n "$$m3" ] && [ "$$m3" = "$$replica" ]; then echo "az_op replica is the preamp's M3: pass"; \
+	  else echo "az_op replica ($$replica) is not the preamp's M3 ($$m3): FAIL"; exit 1; fi
+
 bench: netlists cosim
 	signoff sim signoff/flash.toml $(B) --corner $(C)
 
-test: netlists cosim enc-vectors test-measure
+test: netlists cosim enc-vectors test-measure test-knee
 	signoff lock
 	for f in signoff/*.toml; do case $$f in *.limits.toml) continue;; esac; \
 	  signoff run $$f || exit 1; done

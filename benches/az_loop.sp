@@ -50,26 +50,42 @@ XMil13 ibl13 ibl13 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=
 XMil14 ibl14 ibl14 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMil15 ibl15 ibl15 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* bootstrap level in az: clkgen and bootstrap with 15 VIN switch gates on vgb
+* bootstrap level in az: clkgen and bootstrap with 15 VIN switch gates and the 15
+* dummies on C-'s bottom plates on vgb
 Vck clks 0 PULSE(0 {vdd} 0.2n 50p 50p {tclk/2 - 50p} {tclk})
 Rck clks clk 50
 Xclk clk az az_b aze aze_b cmp cmp_b lat clkd vdd vss clkgen
 Xboot vin az az_b vgb vdd vss bootstrap
-XMg1 sw1 vgb vin vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMg2 sw2 vgb vin vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMg3 sw3 vgb vin vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMg4 sw4 vgb vin vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMg5 sw5 vgb vin vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMg6 sw6 vgb vin vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMg7 sw7 vgb vin vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMg8 sw8 vgb vin vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMg9 sw9 vgb vin vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMg10 sw10 vgb vin vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMg11 sw11 vgb vin vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMg12 sw12 vgb vin vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMg13 sw13 vgb vin vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMg14 sw14 vgb vin vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMg15 sw15 vgb vin vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMg1 sw1 vgb vin vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMg2 sw2 vgb vin vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMg3 sw3 vgb vin vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMg4 sw4 vgb vin vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMg5 sw5 vgb vin vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMg6 sw6 vgb vin vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMg7 sw7 vgb vin vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMg8 sw8 vgb vin vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMg9 sw9 vgb vin vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMg10 sw10 vgb vin vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMg11 sw11 vgb vin vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMg12 sw12 vgb vin vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMg13 sw13 vgb vin vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMg14 sw14 vgb vin vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMg15 sw15 vgb vin vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMgd1 taps vgb taps vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
+XMgd2 taps vgb taps vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
+XMgd3 taps vgb taps vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
+XMgd4 taps vgb taps vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
+XMgd5 taps vgb taps vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
+XMgd6 taps vgb taps vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
+XMgd7 taps vgb taps vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
+XMgd8 taps vgb taps vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
+XMgd9 taps vgb taps vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
+XMgd10 taps vgb taps vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
+XMgd11 taps vgb taps vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
+XMgd12 taps vgb taps vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
+XMgd13 taps vgb taps vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
+XMgd14 taps vgb taps vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
+XMgd15 taps vgb taps vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
 Cwvg vgb vss 45f
 * VIN through 50 ohm, the tap from a source of the ladder's impedance (~400 ohm at tap 8)
 Vvin vins 0 {vtap}
@@ -77,7 +93,8 @@ Rvin vins vin 50
 Vtp taps 0 {vtap}
 Rtp taps tap 400
 Vg vgate 0 {vtap + vdd}
-XMs xp vgate vin vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMs xp vgate vin vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsd xn vgate xn vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
 Xtna xn tap vdd vss vdd vss tgate
 XCp lp_p xp cap_cmim w=8.2u l=8.2u
 XCn lp_n xn cap_cmim w=8.2u l=8.2u

@@ -1,46 +1,277 @@
-* offset: input-referred threshold of the slice at tap 8 after auto-zero.
-* One ngspice run a mismatch sample: the threshold is found by bisection over VIN, each
-* step a two-cycle transient from the operating point (auto-zero, compare, auto-zero,
-* compare); the decision read is that of the second cycle, held by the SR latch.
-* residual_mv = threshold - v(tap 8) at the sampling instant (the ladder's own error is
-*               budgeted apart), in mV.
-* raw_mv      = v(inp) - v(inn) stored at the end of auto-zero: the preamp's offset
-*               that auto-zero cancels (before auto-zero), in mV.
-* 12 steps over +/-25 mV resolve the threshold to 0.012 mV. Schematic figures.
-.param vtap = {vrefn + 8*(vrefp - vrefn)/16}
-.csparam vtapc = {vtap}
+* offset: threshold of the tap 8 slice after auto-zero, searched within one transient
+* trap with a 10 ps step cap: on five tt seeds its mean residual is 0.09 mV from gear at
+* reltol 1e-4 in 0.6 of its time; a 20 ps cap read 0.36 mV low
+.options method=trap reltol=1e-3
 .csparam vhalf = {vdd/2}
+.csparam vlow = {0.1*vdd}
+.csparam vddc = {vdd}
+.csparam vtapc = {vrefn + 8*(vrefp - vrefn)/16}
+.csparam tper = {1/fclk}
 .include $ROOT/benches/lib/slice_tb.inc
-Vvin vins 0 DC {vtap}
+
+* input, top of the range in the first conversion
+Vvin vins 0 PWL(0 {vrefp} 1n {vrefp})
 Rvin vins vin 50
-.save v(q) v(t8) v(aze) v(xs8.inp) v(xs8.inn)
+
+.save v(vins) v(t8) v(az) v(aze) v(lat) v(q) v(xs8.inp) v(xs8.inn) v(xs8.outp) v(xs8.outn)
++ v(xs8.sa_p) v(xs8.sa_n)
+
 .control
 set num_threads=1
-let lo = vtapc - 0.025
-let hi = vtapc + 0.025
-let step = 0
-while step lt 12
-  let mid = 0.5*(lo + hi)
-  alter vvin dc = $&mid
-  tran 5p 8.4n
-  let qend = v(q)[length(v(q)) - 1]
-  if qend gt vhalf
-    let hi = mid
-  else
-    let lo = mid
-  end
-  if step lt 11
-    destroy all
-  end
-  let step = step + 1
+
+* search settings
+let cycles = 10
+let amp = 8m
+let window = 4m
+let gap = 1m
+let edge = 100p
+let tend = cycles*tper + 1.1n
+let lo = -1
+let hi = 1
+let est = 0
+let odlast = 0
+let dlast = 0
+let dk = vector(10)*0
+let tlrk = vector(10)*0
+
+* phase offsets from the first conversion
+stop when time = 1.6n
+tran 5p $&tend 0 10p
+let taz1 = -1
+let tlf0 = -1
+meas tran taz1 when v(az)=$&vhalf rise=1
+meas tran tlf0 when v(lat)=$&vhalf fall=1
+if taz1 lt 0
+  echo "offset: failed, no az edge in the first conversion"
+  quit 1
 end
-meas tran tsamp when v(aze)=$&vhalf fall=2
-meas tran vtap8 find v(t8) at=tsamp
-meas tran vstore find v(xs8.inp) at=tsamp
-meas tran vstorn find v(xs8.inn) at=tsamp
-let residual_mv = 1000*(0.5*(lo + hi) - vtap8)
-let raw_mv = 1000*(vstore - vstorn)
+if tlf0 lt 0
+  echo "offset: failed, lat did not start high"
+  quit 1
+end
+if tlf0 gt taz1 - 20p - edge
+  echo "offset: failed, no room for the input step between lat and az"
+  quit 1
+end
+if tlf0 + cycles*tper + 10p gt tend
+  echo "offset: failed, the transient ends before the last lat falls"
+  quit 1
+end
+
+* The search reads each decision 10 ps after its lat falls, then ramps VIN to the next
+* value before az starts tracking again (after the sampling instant, so the held
+* sample is untouched). The last cycle runs on to the end of the transient.
+let rampend = 0
+let k = 1
+while k le cycles
+  let tstop = tlf0 + k*tper + 10p
+  if k lt cycles
+    stop when time = $&tstop
+  end
+  resume
+  let tnow = time[length(time) - 1]
+  if k lt cycles
+    if abs(tnow - tstop) gt 1p
+      echo "offset: failed, cycle $&k stopped at $&tnow"
+      quit 1
+    end
+  end
+
+  * phase edges of this conversion
+  let from = taz1 + (k - 1)*tper - 0.3n
+  let taz = -1
+  meas tran taz when v(az)=$&vhalf rise=1 from=$&from
+  if taz lt rampend
+    echo "offset: failed, VIN still moving when az rose in cycle $&k"
+    quit 1
+  end
+  let tsamp = -1
+  meas tran tsamp when v(aze)=$&vhalf fall=1 from=$&taz
+  if tsamp lt taz
+    echo "offset: failed, no sampling instant in cycle $&k"
+    quit 1
+  end
+  let tlr = -1
+  meas tran tlr when v(lat)=$&vhalf rise=1 from=$&tsamp
+  if tlr lt tsamp
+    echo "offset: failed, no lat rise in cycle $&k"
+    quit 1
+  end
+  let tlf = -1
+  meas tran tlf when v(lat)=$&vhalf fall=1 from=$&tlr
+  if tlf lt tlr
+    echo "offset: failed, no lat fall in cycle $&k"
+    quit 1
+  end
+
+  * levels: sample, preamp at lat, StrongARM as lat falls, stored offset
+  * The stored offset is read 0.2 ns before the aze crossing, ahead of the edge and
+  * its switch charge.
+  let traw = tsamp - 0.2n
+  let vsrc = -9
+  let vt8 = -9
+  let vop = -9
+  let von = -9
+  let vsp = -9
+  let vsn = -9
+  let vinp = -9
+  let vinn = -9
+  meas tran vsrc find v(vins) at=$&tsamp
+  meas tran vt8 find v(t8) at=$&tsamp
+  meas tran vop find v(xs8.outp) at=$&tlr
+  meas tran von find v(xs8.outn) at=$&tlr
+  meas tran vsp find v(xs8.sa_p) at=$&tlf
+  meas tran vsn find v(xs8.sa_n) at=$&tlf
+  meas tran vinp find v(xs8.inp) at=$&traw
+  meas tran vinn find v(xs8.inn) at=$&traw
+  let measured = (vsrc gt -1)*(vt8 gt -1)*(vop gt -1)*(von gt -1)*(vsp gt -1)*(vsn gt -1)
+  if measured*(vinp gt -1)*(vinn gt -1) eq 0
+    echo "offset: failed, a level in cycle $&k was not measured"
+    quit 1
+  end
+
+  * decision: the StrongARM output that fell, below 0.1 VDD before lat falls
+  let ki = k - 1
+  let tres = -1
+  if vsn lt vsp
+    let dk[ki] = 1
+    if vsn lt vlow
+      meas tran tres when v(xs8.sa_n)=$&vlow fall=1 from=$&tlr
+    end
+  else
+    let dk[ki] = 0
+    if vsp lt vlow
+      meas tran tres when v(xs8.sa_p)=$&vlow fall=1 from=$&tlr
+    end
+  end
+  if tres lt tlr
+    echo "offset: failed, the latch did not resolve in cycle $&k"
+    quit 1
+  end
+  let tlrk[ki] = tlr
+
+  * Input is VIN's source less v(t8) at this cycle's sampling instant. The two
+  * cycles after the full-scale one stay out of the bracket: they carry its memory
+  * (t8 about 7 mV low at the next sampling instant at tt).
+  let od = vsrc - vt8
+  let dpre = vop - von
+  let qk = dk[ki]
+  if k ge 3
+    if qk gt 0
+      if od lt hi
+        let hi = od
+      end
+    else
+      if od gt lo
+        let lo = od
+      end
+    end
+  end
+  if lo ge hi
+    echo "offset: failed, decisions not monotonic in the input by cycle $&k"
+    quit 1
+  end
+  let odmv = 1000*od
+  let dmv = 1000*dpre
+  echo "offset: cycle $&k input_mv $&odmv preamp_mv $&dmv decision $&qk"
+
+  * preamp zero by a secant through cycles 2 and 3, then 3 and 4: the preamp is far
+  * from linear tens of mV away. The estimate only centres the window; the figure
+  * comes from the decisions, so a secant that reads no gain leaves the window on the tap.
+  if k ge 3
+    if k le 4
+      let slope = 0
+      if abs(od - odlast) gt 0.2m
+        let slope = (dpre - dlast)/(od - odlast)
+      end
+      if slope lt -1
+        let est = od - dpre/slope
+      else
+        if k eq 3
+          echo "offset: secant unusable (preamp still settling at lat), window stays on the tap"
+        end
+      end
+    end
+  end
+  let odlast = od
+  let dlast = dpre
+
+  * next input: tap -/+ amp, then bisection of a window about the zero
+  * A window end with no decision behind it is kept at least gap beyond the bound
+  * that has one, gap doubling at each use: a threshold outside the window is still
+  * bracketed, more coarsely.
+  let vnext = vtapc - amp
+  if k eq 2
+    let vnext = vtapc + amp
+  end
+  if k ge 3
+    let slo = est - window
+    let shi = est + window
+    let extended = 0
+    if hi lt 1
+      if hi - gap lt slo
+        let slo = hi - gap
+        let extended = 1
+      end
+    end
+    if lo gt -1
+      if lo + gap gt shi
+        let shi = lo + gap
+        let extended = 1
+      end
+    end
+    if lo gt slo
+      let slo = lo
+    end
+    if hi lt shi
+      let shi = hi
+    end
+    if extended gt 0
+      let gap = 2*gap
+    end
+    let vnext = vt8 + 0.5*(slo + shi)
+  end
+  if k lt cycles
+    let vnow = vsrc
+    let ramp1 = tstop + 10p
+    let rampend = ramp1 + edge
+    alter @vvin[pwl] = [ 0 $&vnow $&ramp1 $&vnow $&rampend $&vnext ]
+  end
+  let k = k + 1
+end
+
+* q holds each decision up to the next lat
+let k = 0
+while k lt cycles
+  let tq = tlrk[k] + tper - 10p
+  if k eq cycles - 1
+    let tq = tend
+  end
+  let qv = -9
+  meas tran qv find v(q) at=$&tq
+  if abs(qv - dk[k]*vddc) gt vlow
+    echo "offset: failed, q does not hold the decision of cycle $&k"
+    quit 1
+  end
+  let k = k + 1
+end
+
+if (lo gt -1)*(hi lt 1) eq 0
+  echo "offset: failed, no decision of one sign in cycles 3 to 10"
+  quit 1
+end
+
+* residual_mv: the midpoint of the last bracket between a q = 0 and a q = 1 cycle;
+* its resolution is half of bracket_mv: 0.0625 mV or finer when the threshold lies
+* within 4 mV of the preamp's zero, coarser beyond
+* raw_mv: inp - inn that auto-zero holds before the last sampling instant, the
+* preamp's offset times A/(1 + A); not the offset before auto-zero, and without the
+* aze edge's charge or the latch's offset
+let bracket_mv = 1000*(hi - lo)
+let residual_mv = 500*(lo + hi)
+let raw_mv = 1000*(vinp - vinn)
 print residual_mv
 print raw_mv
+print bracket_mv
 .endc
 .end

@@ -21,8 +21,16 @@ Xseg tap_lo tap vss ladder_seg
 XCp inp xp cap_cmim w=8.2u l=8.2u
 XCn inn xn cap_cmim w=8.2u l=8.2u
 * VIN switch: NMOS whose gate the shared bootstrap lifts to VIN + VDD in az (R1);
-* 2u/0.13u gives ~0.4 kOhm at ss_cold, tracking tau ~50 ps into 100 fF.
-XMs xp vgate vin vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 1u/0.13u: ~0.8 kOhm at ss_cold, tracking tau ~100 ps into 100 fF (budget 150 ps), and
+* half the charge that 2u threw onto the floating bottom plate of C+ at az fall.
+XMs xp vgate vin vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* dummy on C-'s bottom plate, gate on vgate. When vgate falls, VIN dips ~120 mV (the
+* bootstrap and 15 switches discharge into it) and xp follows it down until its switch
+* opens; the dummy steps xn down with it, so the preamp sees the gap in common mode and
+* does not swing out before cmp. 1.25u splits the no-mismatch residual between corners
+* (tt -1.6, ss_cold +1.3, ff_hot -1.2 mV); 2u zeroes tt but gives +13 mV at ss_cold,
+* where the tap switches settle slowest.
+XMsd xn vgate xn vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
 * C+ to tap k in cmp; C- to tap k in az and in cmp through switches driven like C+'s,
 * so that tap motion reaches both plates through equal impedances.
 Xtp xp tap cmp cmp_b vdd vss tgate

@@ -6,9 +6,12 @@
 * on the supply and the replica level, never on the tap, which in flash4 sees only
 * C- and C+ (R22).
 .subckt slice_load vin vgate tap az az_b aze aze_b cmp cmp_b lat ib ibl vdd vss
-* defined start as in slice (R18): the SR latch resolved as its inputs decide
-.ic v(q)={vdd} v(qb)=0
-XMs xp vgate vin vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* defined start (R18): the top plates, which float at t = 0, at the auto-zero level,
+* and the SR latch resolved as its inputs decide
+.ic v(tp)=0.85 v(tn)=0.85 v(q)={vdd} v(qb)=0
+XMs xp vgate vin vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* dummy on C-'s bottom plate as in slice
+XMsd xn vgate xn vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
 XCp tp xp cap_cmim w=8.2u l=8.2u
 XCn tn xn cap_cmim w=8.2u l=8.2u
 Xtp xp tap cmp cmp_b vdd vss tgate

@@ -62,3 +62,7 @@ Cwcmpb cmp_b vss 45f
 Cwlat lat vss 45f
 Cwvg vgate vss 45f
 Cwvin vin vss 45f
+* defined start of the slice under test: its preamp gates float at t = 0 (cmp), and
+* with mismatch the operating point at ss_cold fails without a level for them; the
+* first auto-zero sets them
+.ic v(xs8.inp)=0.85 v(xs8.inn)=0.85

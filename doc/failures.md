@@ -1,0 +1,84 @@
+# Design failures
+
+Each design failure met, its cause and its fix (or its state where the fix is still open).
+
+1. **Preamp gain below 6 at tt and 105 C (first sizing).** Dev loop runs of the az loop
+   gave a loop gain of 5.8 at tt and 4.6 at ff_hot with an 8u/0.25u pair, a 12 kOhm load
+   and 35 of 60 uA in the bleeds. Cause: the pair's output resistance (L = 0.25 um) in
+   parallel with the load, and gm/ID about 11, not 12.5. Fix: 12u/0.3u pair, 80 uA a branch
+   with 65 uA in the bleeds, 21 kOhm loads: 9.1 (tt), 11 (ss_cold), 7.3 (ff_hot), 7.1
+   (ss, 105 C, bcs). Cost: Cgs ~25 fF, so alpha falls to ~0.75 against the 0.85 aim (R4);
+   open, to be weighed in the offset runs.
+2. **Phase-margin estimate.** The first hand estimate put the az loop's poles at the output
+   (RL Co) and at the switch (Ron C), about equal, for a margin near 45 deg. The Tian run
+   shows one dominant pole RL (Co + C + Cgs), since the closed switch merges the two nodes,
+   and a margin of ~100 deg. No change was needed; the estimate was wrong.
+3. **xschem exit code 10.** A symbol whose pin directions differed from the schematic's
+   ipin/opin netlisted but exited 10 and stopped make. Fix: symbol pin directions match.
+4. **A feedback resistor written as a plain R with a kit model** (`Rfb ... rppd`) in
+   spice/slice_load.spice stopped ngspice. Fix: a subcircuit instance (XRfb).
+5. **vlnggen named its output after the first .v argument.** With only .sv files it wrote a
+   hidden `.so`, and ngspice exits 0 when vlnggen fails. Fix in the Makefile rule: the
+   wrapper is copied as flash4_enc_cosim.v, the top module is named, and the .so is tested.
+6. **Overdrive bench timed against assumed phases (open).** The first tt run of `overdrive`
+   with the first-cut clkgen found az from 1.30 to 3.05 ns after a clk edge at 0.2 ns (about
+   1.1 ns of generator delay), cmp from 3.33 to 4.85 ns and lat only from 4.57 to 4.80 ns;
+   VIN moved at 2.7 ns, still inside az, and the fourth lat edge fell outside the run, so
+   the measure failed. Fix open: lat must be 0.6 ns or more (clkgen), and the VIN steps go
+   in cmp measured from the phases, not from clk.
+7. **Comparisons in the control language read as redirects.** `let code = (b0 > vhalf)` and
+   `if code <> expect` in the staircase deck: ngspice took `>` as an output redirect and the
+   check loop stopped with "ambiguous output redirect" after a 14-minute transient. Fix: the
+   decks use the operators gt, lt, ne and le in .control.
+8. **Staircase held each level 16 cycles, not 4.** The first complete tt run returned all 64
+   codes right but covered only levels 0 to 3 (PWL breakpoints at 16k - 1 periods). Cause:
+   a slip in the breakpoints. Fix: level k starts at (4k - 1) periods after warm-up; the run
+   now covers all 16 levels. The read-back of each sample's level and code in the log showed it.
+9. **Power not computed.** The deck saved only the supply currents, so the power expression
+   (which needs the source voltages too) had no vectors. Fix: the source nodes are saved.
+10. **Operating point failed at ss_cold (R18).** flash4's staircase and every fixture run
+    stopped with "Transient op failed, timestep too small" after gmin and source stepping.
+    Cause: at t = 0 clk is low, so every slice is in cmp with lat high; the SR latches have
+    no decision and the preamp gates and the loads' top plates float, so the operating point
+    has no unique solution. First attempt: .ic on the preamp gates and on the StrongARM
+    outputs as well as the SR latch; that broke flash4 at ss_cold (the forced StrongARM
+    outputs fight the evaluating latch). Fix: .ic on the SR latch in `slice` and
+    `slice_load`, the floating top plates of the loads and the gates of the slice under
+    test at the auto-zero level in the fixture, and rshunt = 1 TOhm in the configuration
+    which the fixture needed at ss_cold once the feedback switch became a PMOS with a dummy
+    (the gates then have no DC path at t = 0 but leakage).
+11. **A failed run printed code_errors = 0 (R19).** The staircase counted errors from zero.
+    Fix: it counts codes read right, with every measure preset and tested, and prints
+    64 minus that.
+12. **overdrive paired the wrong lat edges (R20).** lat is high at t = 0, so its second fall
+    came before its second rise, and the fourth rise fell past the run. Fix: edges counted
+    from the sampling instants, q read at lat's fall, run to 17.4 ns.
+13. **The fixture's loads kicked tap 8 (R22).** slice_load tied each StrongARM input to its
+    tap. Fix: the inputs sit on the supply and the replica level.
+14. **az_op printed nothing (R21).** `destroy all` between two transients dropped the first
+    run's measures; the replica gate sat at 0.5 V; a knee at 95 % of the current at 0.6 V
+    read a saturated tail as -90 to -200 mV of margin. Fix: one transient with stop, alter
+    and resume; the replica gate at the measured v(ib8); the knee where gds falls to twice
+    its value at 0.6 V, which reads Vdsat within a few mV on a square-law case
+    (`make test-knee`). The sweep needed `delete all` first, or the transient's stop points
+    raised errors in it.
+15. **offset took 12 transients a sample (R17).** Fix: one transient of ten conversions,
+    the search inside it (stop, alter the VIN source's PWL, resume). A 20 ps step cap read
+    0.36 mV low against gear with reltol 1e-4 on five tt seeds; the step, not the method,
+    mattered, so the deck uses trap, reltol 1e-3 and a 10 ps cap. Tap 8 drifts by several
+    mV over the ten cycles, so each cycle's input is read as VIN minus v(t8) at its own
+    sampling instant. At ss_cold the preamp is still settling at lat, so the secant that
+    centres the bisection window can read no gain; the window then stays on the tap.
+16. **Auto-zero made the threshold worse (R16, partly mended).** The feedback switch was an
+    8 um PMOS whose 2 um NMOS never conducted at the 0.8 V az level, and its charge reached
+    the shared VIN node through 15 C+ (VIN +15 mV off its source at the aze fall at tt).
+    The VIN switch's turn-off threw C+'s floating bottom plate low before cmp. Fix so far:
+    tgate_fb is a 2u PMOS with a 1u dummy on the gate side; the VIN switch is 1u; a 1.25u
+    dummy on C-'s bottom plate, gate on vgate, steps xn with xp so the gap is common mode.
+    No-mismatch residual (slice fixture, search in one transient): tt -10.6 to -1.6 mV,
+    ss_cold +1.3 mV, ff_hot -1.2 mV; VIN at the aze fall within 0.8 mV of its source at
+    every corner. Open: the tt residual is outside +/-1 mV (a 2u dummy zeroes tt but gives
+    +13 mV at ss_cold), the tap itself now moves by up to 14 mV at the sampling instant
+    after a full-scale cycle (overdrive, tt), and the xn dummy's gate oxide sees up to
+    VIN - tap + VDD, about 1.6 V at tap 1 with VIN at the top of the range (a reliability
+    finding, R26 in doc/design_review.rst).
