@@ -78,7 +78,7 @@ Each design failure met, its cause and its fix (or its state where the fix is st
     No-mismatch residual (slice fixture, search in one transient): tt -10.6 to -1.6 mV,
     ss_cold +1.3 mV, ff_hot -1.2 mV; VIN at the aze fall within 0.8 mV of its source at
     every corner. Open: the tt residual is outside +/-1 mV (a 2u dummy zeroes tt but gives
-    +13 mV at ss_cold), the tap itself now moves by up to 14 mV at the sampling instant
-    after a full-scale cycle (overdrive, tt), and the xn dummy's gate oxide sees up to
+    +13 mV at ss_cold), after a full-scale cycle VIN and tap 8 are still 1.5 to 4 mV off at the next sampling
+    instant at tt and VIN 35 mV off at ss_cold (overdrive in CI), and the xn dummy's gate oxide sees up to
     VIN - tap + VDD, about 1.6 V at tap 1 with VIN at the top of the range (a reliability
     finding, R26 in doc/design_review.rst).
