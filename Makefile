@@ -6,7 +6,9 @@
 #   make test              everything that CI runs (signoff run on each configuration)
 SHELL    := /bin/bash
 export PDK := ihp-sg13g2
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds ihp-sg13g2)
+endif
 export PDK_ROOT
 
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
