@@ -2,8 +2,9 @@
 
 The whole `.ci/run` took 1846 s (30.8 min of wall time, 229 CPU minutes) on a clean
 clone with an empty HOME, on 8 cores, at commit 7c9a7e0 (the circuit and benches of
-this table), and 1826 s (227 CPU minutes) at dbeba7c, which changed only documents and the
-Makefile's PDK_ROOT check; every figure of the two runs is the same. The project's budget is 30 minutes, never above 60; CI stops at 120.
+this table), and 1826 s (227 CPU minutes) at dbeba7c, which changed only documents
+and the Makefile's PDK_ROOT check; every figure of the two runs is the same. The
+project's budget is 30 minutes, never above 60; CI stops at 120.
 
 Each bench's time below is one ngspice run under that load, read from its run folder
 (the log's last write less the command's start). The offset bench runs once a sample.
