@@ -1,8 +1,10 @@
 * overdrive: the slice at tap 8 decides a 4 mV overdrive of either sign after
 * auto-zero, each after a full-scale opposite cycle (R10: q = 1 above the tap).
 * Cycles (T = 4 ns, clk rises at 0.2 ns + nT): VIN = VREFN (q = 0), tap + 4 mV (q = 1
-* expected), VREFP (q = 1), tap - 4 mV (q = 0 expected). VIN moves 2.7 ns into a
-* cycle, in cmp, and is tracked in the next az.
+* expected), VREFP (q = 1), tap - 4 mV (q = 0 expected). VIN ramps from 2.7 to 2.8 ns
+* into each cycle and is tracked in the next az. That is after the sampling instant and
+* before cmp at tt and ff_hot; at ss_cold aze falls 2.72 ns into a cycle, so the ramp
+* straddles the first (VREFN) sample, which is not judged.
 * A decision is right when q holds the expected value when lat falls and the losing
 * StrongARM output has fallen below 0.1 VDD before then. Edges are counted from the
 * sampling instants (aze falls), never from t = 0, where lat is already high (R20).

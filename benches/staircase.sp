@@ -1,7 +1,7 @@
 * staircase: the whole converter on transistors (flash4) with the encoder co-simulated
 * (flash4_enc through d_cosim, Verilator), 250 MS/s. Reset and four warm-up cycles, then
 * the 16-level mid-code staircase, VREFN + (k + 0.5) LSB for k = 0..15, four conversions
-* a level: 64 conversions. VIN moves 3.7 ns after each clk rise (in cmp) through 50 ohm.
+* a level: 64 conversions. VIN moves 3.5 ns after a clk rise (in cmp) through 50 ohm.
 * Each code is checked at the encoder's one stated latency: sample n, taken at its aze
 * fall, is registered by the next clkd rise and appears on d after the second; d is read
 * half a period after that edge. The expected code is read from the source's level at
