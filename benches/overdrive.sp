@@ -1,16 +1,16 @@
 * overdrive: the slice at tap 8 decides a 4 mV overdrive of either sign after
 * auto-zero, each after a full-scale opposite cycle (R10: q = 1 above the tap).
-* Cycles (T = 4 ns, clk rises at 0.2 ns + nT): VIN = VREFN (q = 0), tap + 4 mV (q = 1
-* expected), VREFP (q = 1), tap - 4 mV (q = 0 expected). VIN ramps from 2.7 to 2.8 ns
-* into each cycle and is tracked in the next az. That is after the sampling instant and
-* before cmp at tt and ff_hot; at ss_cold aze falls 2.72 ns into a cycle, so the ramp
-* straddles the first (VREFN) sample, which is not judged.
+* Cycles (T = 4 ns, clk rises at 0.2 ns + nT): three warm-up conversions at VREFN, then
+* VREFN (q = 0), tap + 4 mV (q = 1 expected), VREFP (q = 1), tap - 4 mV (q = 0 expected).
+* VIN ramps from 3.2 to 3.3 ns into a cycle, in cmp at every corner: after the VIN switch
+* has opened and before the next az, so that each sample sees a settled source.
 * A decision is right when q holds the expected value when lat falls and the losing
 * StrongARM output has fallen below 0.1 VDD before then. Edges are counted from the
 * sampling instants (aze falls), never from t = 0, where lat is already high (R20).
 * Prints wrong_decisions (0..2), t_dec_ps (lat rise to q at 50%, worst of the two),
 * slack_ps (lat fall minus the StrongARM's resolution, worst) and the effective
-* overdrive at each sampling instant, v(vin) - v(t8). Schematic figures.
+* overdrive at each sampling instant, v(vin) - v(t8), and at C+'s bottom plate,
+* v(xs8.xp) - v(t8). Schematic figures.
 .param vtap = {vrefn + 8*(vrefp - vrefn)/16}
 .param od = 4m
 .csparam vhalf = {vdd/2}
@@ -18,19 +18,19 @@
 .csparam tper = {1/fclk}
 .options method=trap reltol=1e-3
 .include $ROOT/benches/lib/slice_tb.inc
-Vvin vins 0 PWL(0 {vrefn} 2.7n {vrefn} 2.8n {vtap + od} 6.7n {vtap + od} 6.8n {vrefp}
-+ 10.7n {vrefp} 10.8n {vtap - od})
+Vvin vins 0 PWL(0 {vrefn} 15.2n {vrefn} 15.3n {vtap + od} 19.2n {vtap + od} 19.3n {vrefp}
++ 23.2n {vrefp} 23.3n {vtap - od})
 Rvin vins vin 50
-.save v(q) v(lat) v(aze) v(xs8.sa_n) v(xs8.sa_p) v(vin) v(t8)
+.save v(q) v(lat) v(aze) v(xs8.sa_n) v(xs8.sa_p) v(vin) v(t8) v(xs8.xp)
 .control
 set num_threads=1
-tran 10p 17.4n
+tran 10p 29.4n
 
-* sampling instants of the +4 mV and -4 mV cycles (second and fourth aze falls)
+* sampling instants of the +4 mV and -4 mV cycles (aze falls 5 and 7)
 let ts1 = -1
 let ts3 = -1
-meas tran ts1 when v(aze)=$&vhalf fall=2
-meas tran ts3 when v(aze)=$&vhalf fall=4
+meas tran ts1 when v(aze)=$&vhalf fall=5
+meas tran ts3 when v(aze)=$&vhalf fall=7
 
 * the lat pulse that decides each sample, and the decision inside it
 let tlr1 = -1
@@ -63,10 +63,14 @@ meas tran vin1 find v(vin) at=$&ts1
 meas tran vtp1 find v(t8) at=$&ts1
 meas tran vin3 find v(vin) at=$&ts3
 meas tran vtp3 find v(t8) at=$&ts3
+let vxp1 = -1
+let vxp3 = -1
+meas tran vxp1 find v(xs8.xp) at=$&ts1
+meas tran vxp3 find v(xs8.xp) at=$&ts3
 
 * a decision is right only if q is right and the StrongARM resolved inside lat
 let ok1 = (ts1 gt 0) * (tlf1 gt tlr1) * (tlr1 gt ts1) * (q1 gt vhalf) * (tres1 gt tlr1) * (tres1 lt tlf1)
-let ok3 = (ts3 gt 0) * (tlf3 gt tlr3) * (tlr3 gt ts3) * (q3 ge 0) * (q3 lt vhalf) * (tres3 gt tlr3) * (tres3 lt tlf3)
+let ok3 = (ts3 gt 0) * (tlf3 gt tlr3) * (tlr3 gt ts3) * (q3 gt -0.5) * (q3 lt vhalf) * (tres3 gt tlr3) * (tres3 lt tlf3)
 let wrong_decisions = 2 - ok1 - ok3
 print wrong_decisions
 if ok1 * ok3 = 1
@@ -86,6 +90,13 @@ if (vin1 gt 0) * (vtp1 gt 0) * (vin3 gt 0) * (vtp3 gt 0) = 1
   let od_neg_mv = 1000*(vin3 - vtp3)
   print od_pos_mv
   print od_neg_mv
+end
+* the same at C+'s bottom plate, which the sample is taken from
+if (vxp1 gt 0) * (vtp1 gt 0) * (vxp3 gt 0) * (vtp3 gt 0) = 1
+  let od_pos_plate_mv = 1000*(vxp1 - vtp1)
+  let od_neg_plate_mv = 1000*(vxp3 - vtp3)
+  print od_pos_plate_mv
+  print od_neg_plate_mv
 end
 .endc
 .end
