@@ -21,7 +21,7 @@ XMknee kd kg 0 0 sg13_lv_nmos w=16u l=0.5u ng=8 m=1 as=3.64p ad=3.04p ps=23.64u 
 Vkg kg 0 0
 Vkd kd 0 0
 
-.save v(lat) v(aze) v(xs8.inp) v(xs8.inn) v(xs8.outp) v(xs8.outn) v(xs8.xpa.tail) v(ib8) i(vkd)
+.save v(lat) v(aze) v(xs8.inp) v(xs8.inn) v(xs8.outp) v(xs8.outn) v(xs8.xpa.tail) v(xs8.xpa.g3) i(vkd)
 .control
 set num_threads=1
 
@@ -99,7 +99,7 @@ let vcmp = -1
 let vcmn = -1
 let tsamp = ts[3]
 meas tran vtail find v(xs8.xpa.tail) at=$&tsamp
-meas tran vib find v(ib8) at=$&tsamp
+meas tran vib find v(xs8.xpa.g3) at=$&tsamp
 meas tran vcmp find v(xs8.outp) at=$&tsamp
 meas tran vcmn find v(xs8.outn) at=$&tsamp
 

@@ -30,10 +30,22 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=M3 l=0.5u w=16u ng=8 m=1 model=sg
 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l9 lab=tail}
-C {devices/lab_pin.sym} -20 250 0 0 {name=l10 lab=ib}
+C {devices/lab_pin.sym} -20 250 0 0 {name=l10 lab=g3}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l12 lab=vss}
 T {tail 160 uA = 16 x M4; W/L 32 keeps Vdsat ~0.12 V\nfor the >= 50 mV margin at ss_cold (R2, R12)} 90 220 0 0 0.18 0.18 {}
+C {sg13g2_pr/rhigh.sym} -200 400 0 0 {name=R3 w=0.5u l=36u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -200 370 0 1 {name=l41 lab=ib}
+C {devices/lab_pin.sym} -200 430 0 1 {name=l42 lab=g3}
+C {sg13g2_pr/cap_cmim.sym} 200 400 0 0 {name=C1 w=8.2u l=8.2u m=1 model=cap_cmim spiceprefix=X}
+C {devices/lab_pin.sym} 200 370 0 1 {name=l43 lab=g3}
+C {devices/lab_pin.sym} 200 430 0 1 {name=l44 lab=tail}
+T {common-mode feedback for auto-zero: the tail follows the input common mode, and C1
+couples its steps onto M3's gate, so a common-mode error changes the tail current and
+settles in about 0.3 ns instead of RL x C ~ 2 ns (after a full-scale cycle the saturated
+outputs sit ~0.1 V low in common mode). R3 (106 k x ~170 fF = 18 ns) passes the bias and
+holds no signal; C1 100 fF against M3's ~70 fF gate gives ~0.6 of the tail's motion.
+Top plate on g3, bottom plate on the low-impedance tail.} 290 370 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 250 0 0 {name=M4 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
