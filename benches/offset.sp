@@ -28,6 +28,11 @@ let edge = 100p
 let tend = cycles*tper + 1.1n
 let lo = -1
 let hi = 1
+let los = -1
+let his = 1
+let unresolved = 0
+let cleank = vector(10)*0
+let odk = vector(10)*0
 let est = 0
 let odlast = 0
 let dlast = 0
@@ -61,17 +66,20 @@ end
 * The search reads each decision 10 ps after its lat falls, then ramps VIN to the next
 * value before az starts tracking again (after the sampling instant, so the held
 * sample is untouched). The last cycle runs on to the end of the transient.
+* A stop is a crossing (time gt T), deleted once met: a stop on time = T once never fired
+* and the run went on to its end.
 let rampend = 0
 let k = 1
 while k le cycles
   let tstop = tlf0 + k*tper + 10p
+  delete all
   if k lt cycles
-    stop when time = $&tstop
+    stop when time gt $&tstop
   end
   resume
   let tnow = time[length(time) - 1]
   if k lt cycles
-    if abs(tnow - tstop) gt 1p
+    if (tnow lt tstop) + (tnow gt tstop + 5p) gt 0
       echo "offset: failed, cycle $&k stopped at $&tnow"
       quit 1
     end
@@ -130,7 +138,11 @@ while k le cycles
     quit 1
   end
 
-  * decision: the StrongARM output that fell, below 0.1 VDD before lat falls
+  * decision: the StrongARM output that fell, below 0.1 VDD before lat falls, with q
+  * set to it when the search stops. A decision that misses either is unresolved: the
+  * latch was near metastable, which the bisection's last inputs reach by design. It
+  * steers the search but stays out of the bracket, and must lie close to the
+  * threshold (checked at the end).
   let ki = k - 1
   let tres = -1
   if vsn lt vsp
@@ -144,26 +156,43 @@ while k le cycles
       meas tran tres when v(xs8.sa_p)=$&vlow fall=1 from=$&tlr
     end
   end
-  if tres lt tlr
-    echo "offset: failed, the latch did not resolve in cycle $&k"
+  let qnow = v(q)[length(time) - 1]
+  let clean = (tres gt tlr) * (abs(qnow - dk[ki]*vddc) lt vlow)
+  let cleank[ki] = clean
+  let tlrk[ki] = tlr
+  if (k lt 3) * (clean eq 0) gt 0
+    echo "offset: failed, the latch did not resolve cycle $&k, an 8 mV or full-scale input"
     quit 1
   end
-  let tlrk[ki] = tlr
 
   * Input is VIN's source less v(t8) at this cycle's sampling instant. The two
   * cycles after the full-scale one stay out of the bracket: they carry its memory
   * (t8 about 7 mV low at the next sampling instant at tt).
   let od = vsrc - vt8
+  let odk[ki] = od
   let dpre = vop - von
   let qk = dk[ki]
   if k ge 3
-    if qk gt 0
-      if od lt hi
-        let hi = od
+    if clean gt 0
+      if qk gt 0
+        if od lt hi
+          let hi = od
+        end
+      else
+        if od gt lo
+          let lo = od
+        end
       end
     else
-      if od gt lo
-        let lo = od
+      let unresolved = unresolved + 1
+    end
+    if qk gt 0
+      if (od lt his) * (od gt los) gt 0
+        let his = od
+      end
+    else
+      if (od gt los) * (od lt his) gt 0
+        let los = od
       end
     end
   end
@@ -173,7 +202,7 @@ while k le cycles
   end
   let odmv = 1000*od
   let dmv = 1000*dpre
-  echo "offset: cycle $&k input_mv $&odmv preamp_mv $&dmv decision $&qk"
+  echo "offset: cycle $&k input_mv $&odmv preamp_mv $&dmv decision $&qk resolved $&clean"
 
   * preamp zero by a secant through cycles 2 and 3, then 3 and 4: the preamp is far
   * from linear tens of mV away. The estimate only centres the window; the figure
@@ -196,7 +225,8 @@ while k le cycles
   let odlast = od
   let dlast = dpre
 
-  * next input: tap -/+ amp, then bisection of a window about the zero
+  * next input: tap -/+ amp, then bisection of a window about the zero, on the search
+  * bracket (every decision, resolved or not)
   * A window end with no decision behind it is kept at least gap beyond the bound
   * that has one, gap doubling at each use: a threshold outside the window is still
   * bracketed, more coarsely.
@@ -208,23 +238,23 @@ while k le cycles
     let slo = est - window
     let shi = est + window
     let extended = 0
-    if hi lt 1
-      if hi - gap lt slo
-        let slo = hi - gap
+    if his lt 1
+      if his - gap lt slo
+        let slo = his - gap
         let extended = 1
       end
     end
-    if lo gt -1
-      if lo + gap gt shi
-        let shi = lo + gap
+    if los gt -1
+      if los + gap gt shi
+        let shi = los + gap
         let extended = 1
       end
     end
-    if lo gt slo
-      let slo = lo
+    if los gt slo
+      let slo = los
     end
-    if hi lt shi
-      let shi = hi
+    if his lt shi
+      let shi = his
     end
     if extended gt 0
       let gap = 2*gap
@@ -240,25 +270,40 @@ while k le cycles
   let k = k + 1
 end
 
-* q holds each decision up to the next lat
+* q holds each resolved decision up to the next lat
 let k = 0
 while k lt cycles
-  let tq = tlrk[k] + tper - 10p
-  if k eq cycles - 1
-    let tq = tend
-  end
-  let qv = -9
-  meas tran qv find v(q) at=$&tq
-  if abs(qv - dk[k]*vddc) gt vlow
-    echo "offset: failed, q does not hold the decision of cycle $&k"
-    quit 1
+  if cleank[k] gt 0
+    let tq = tlrk[k] + tper - 10p
+    if k eq cycles - 1
+      let tq = tend
+    end
+    let qv = -9
+    meas tran qv find v(q) at=$&tq
+    if abs(qv - dk[k]*vddc) gt vlow
+      echo "offset: failed, q does not hold the decision of cycle $&k"
+      quit 1
+    end
   end
   let k = k + 1
 end
 
 if (lo gt -1)*(hi lt 1) eq 0
-  echo "offset: failed, no decision of one sign in cycles 3 to 10"
+  echo "offset: failed, no resolved decision of one sign in cycles 3 to 10"
   quit 1
+end
+
+* an unresolved decision more than 1 mV outside the bracket is a latch that failed
+let k = 2
+while k lt cycles
+  if cleank[k] eq 0
+    if (odk[k] lt lo - 1m) + (odk[k] gt hi + 1m) gt 0
+      let kc = k + 1
+      echo "offset: failed, cycle $&kc unresolved away from the threshold"
+      quit 1
+    end
+  end
+  let k = k + 1
 end
 
 * residual_mv: the midpoint of the last bracket between a q = 0 and a q = 1 cycle;
@@ -273,5 +318,6 @@ let raw_mv = 1000*(vinp - vinn)
 print residual_mv
 print raw_mv
 print bracket_mv
+print unresolved
 .endc
 .end

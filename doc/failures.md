@@ -16,7 +16,8 @@ Each design failure met, its cause and its fix (or its state where the fix is st
 3. **xschem exit code 10.** A symbol whose pin directions differed from the schematic's
    ipin/opin netlisted but exited 10 and stopped make. Fix: symbol pin directions match.
 4. **A feedback resistor written as a plain R with a kit model** (`Rfb ... rppd`) in
-   spice/slice_load.spice stopped ngspice. Fix: a subcircuit instance (XRfb).
+   the fixture's reduced load slice stopped ngspice. Fix: a subcircuit instance (XRfb);
+   the reduced load slice itself went later (17).
 5. **vlnggen named its output after the first .v argument.** With only .sv files it wrote a
    hidden `.so`, and ngspice exits 0 when vlnggen fails. Fix in the Makefile rule: the
    wrapper is copied as flash4_enc_cosim.v, the top module is named, and the .so is tested.
@@ -82,3 +83,54 @@ Each design failure met, its cause and its fix (or its state where the fix is st
     instant at tt and VIN 35 mV off at ss_cold (overdrive in CI), and the xn dummy's gate oxide sees up to
     VIN - tap + VDD, about 1.6 V at tap 1 with VIN at the top of the range (a reliability
     finding, R26 in doc/design_review.rst).
+17. **The fixture's reduced load slices were not the converter (found in the second round).**
+    The 14 load slices of the slice fixture closed both top plates onto one
+    diode-connected replica node, whose level drifted about 50 mV in each az. At the
+    sampling instant each drew about three times a real slice's current from VIN (C+'s
+    bottom plate 6 mV below VIN against 2.3 mV for the slice under test, overdrive at tt),
+    so VIN sat 1.5 to 3 mV off its source and both overdrive decisions at tt came out
+    wrong. Fix: the fixture holds 14 full slices on their own ladder segments, as flash4
+    does; a tt overdrive run is no slower (3.2 s of CPU a simulated ns with either).
+18. **The overdrive bench judged a sample taken mid-ramp at ss_cold.** VIN ramped 2.7 to
+    2.8 ns into a cycle, but at ss_cold aze falls 2.72 ns in, so the +4 mV sample read
+    VIN 35 mV off. Its q test (q3 ge 0) also failed a right decision on a q of -0.3 mV.
+    Fix: VIN ramps 3.2 to 3.3 ns into a cycle (in cmp at every corner) after three
+    warm-up conversions, and a low q is q > -0.5 V (a failed measure reads -1).
+19. **A full-scale cycle left a 5 mV memory at ss_cold (overdrive_4mv, R16).** After
+    VREFP the -4 mV decision came out 1, and in an offset run a -6.8 mV input just after
+    the full-scale cycle decided 1. Cause, read from the overdrive waveforms: a saturated
+    preamp ends cmp with its outputs about 0.1 V low in common mode (the high side's bleed
+    leaves saturation at VDD), and C+'s step adds alpha times the VIN step at the inputs.
+    In az the common mode settles only through RL (C_in + C_out), about 2 ns at ss_cold
+    against 1.5 ns of az; the drift draws current through C+ from VIN (C+'s bottom plate
+    3.7 mV off VIN at the sampling instant) and through C- from the tap, whose gate is
+    barely on at 0.6 V at ss_cold, and leaves -2.7 mV of unsettled difference on the
+    preamp gates (about -5 mV at the input). Attempts, each an overdrive run at ss_cold:
+    (1) feedback switch 4 um and 8 um with half-size dummies: the stored difference at the
+    aze fall stayed at -2.7 mV and the -4 mV decision stayed wrong; (2) VIN switch 2 um
+    with a 2.5 um C- dummy: the +4 mV decision went wrong instead (a +3.8 mV systematic
+    offset from the dummy); (3) an NMOS on vgate beside C-'s az switch, holding xn as firmly
+    as xp: the stored difference halved to -1.2 mV, but a +2.5 mV systematic offset put
+    the +4 mV decision wrong. A diagnosis run with an ideal common-mode conductance on the
+    preamp's nodes during az only (a bench experiment, never in the product) put both
+    decisions right. Fix: common-mode feedback through the tail. The tail follows the
+    input common mode; a 100 fF cap_cmim couples it onto M3's gate, which a 106 kOhm
+    rhigh feeds from the bias, so a common-mode error changes the tail current and settles
+    in a few hundred ps. Overdrive: no wrong decision at tt, ss_cold and ff_hot; az phase
+    margin 94.9, 85.4 and 95.4 deg; gain 8.13, 8.87 and 6.42 (signoff sim runs of the
+    final schematic).
+20. **The offset search voided samples at its own end.** The bisection drives the input
+    to within 0.1 mV of the threshold, where the StrongARM resolves late or the SR latch
+    misses the decision: at ss_cold such cycles stopped the run ("q does not hold",
+    "latch did not resolve"). Fix: a decision that misses lat or q steers the search but
+    stays out of the judged bracket, and must lie within 1 mV of it (else the run fails);
+    the first two cycles (full scale and 8 mV) must resolve. A stop on time = T once never
+    fired and the run went to its end; stops are now crossings (time gt T), deleted once
+    met.
+21. **The no-mismatch residual stays about -1.4 mV at tt (R16 aim +/-1 mV).** With the
+    common-mode feedback it reads -1.40 mV at tt, -0.82 mV at ss_cold and -1.54 mV at
+    ff_hot. Attempts: the C- dummy at 1.5 um (tt -0.87, ss_cold +3.54, ff_hot -1.03 mV)
+    and 1.75 um (tt -0.20, ff_hot -0.25 mV, ss_cold void), and the feedback switch's dummy
+    at 0.75 um and 1.25 um (tt -1.48 and -1.31 mV): the C- dummy moves ss_cold by about
+    4 mV for each 0.25 um and tt by 0.5 mV, so it cannot trim tt without spoiling ss_cold.
+    Kept at 1.25 um; the residual row holds it (|mean| + 3 sigma).
