@@ -32,6 +32,8 @@ let los = -1
 let his = 1
 let unresolved = 0
 let cleank = vector(10)*0
+let resolvedk = vector(10)*0
+let late = 0
 let odk = vector(10)*0
 let est = 0
 let odlast = 0
@@ -138,11 +140,12 @@ while k le cycles
     quit 1
   end
 
-  * decision: the StrongARM output that fell, below 0.1 VDD before lat falls, with q
-  * set to it when the search stops. A decision that misses either is unresolved: the
-  * latch was near metastable, which the bisection's last inputs reach by design. It
-  * steers the search but stays out of the bracket, and must lie close to the
-  * threshold (checked at the end).
+  * decision: the StrongARM output that is lower as lat falls. It is set when the two
+  * outputs are more than 0.1 VDD apart by then, and resolved when the lower one is
+  * below 0.1 VDD and q holds it. Near the threshold, which the bisection's last inputs
+  * reach by design, the latch may end lat still apart by less: such a decision steers
+  * the search, stays out of the bracket and must lie close to the threshold (checked at
+  * the end). A set decision that resolves only after lat is counted as late.
   let ki = k - 1
   let tres = -1
   if vsn lt vsp
@@ -157,10 +160,15 @@ while k le cycles
     end
   end
   let qnow = v(q)[length(time) - 1]
-  let clean = (tres gt tlr) * (abs(qnow - dk[ki]*vddc) lt vlow)
+  let resolved = (tres gt tlr) * (abs(qnow - dk[ki]*vddc) lt vlow)
+  let clean = abs(vsn - vsp) gt vlow
   let cleank[ki] = clean
+  let resolvedk[ki] = resolved
+  if (clean gt 0) * (resolved eq 0) * (k ge 3) gt 0
+    let late = late + 1
+  end
   let tlrk[ki] = tlr
-  if (k lt 3) * (clean eq 0) gt 0
+  if (k lt 3) * (resolved eq 0) gt 0
     echo "offset: failed, the latch did not resolve cycle $&k, an 8 mV or full-scale input"
     quit 1
   end
@@ -202,7 +210,7 @@ while k le cycles
   end
   let odmv = 1000*od
   let dmv = 1000*dpre
-  echo "offset: cycle $&k input_mv $&odmv preamp_mv $&dmv decision $&qk resolved $&clean"
+  echo "offset: cycle $&k input_mv $&odmv preamp_mv $&dmv decision $&qk set $&clean resolved $&resolved"
 
   * preamp zero by a secant through cycles 2 and 3, then 3 and 4: the preamp is far
   * from linear tens of mV away. The estimate only centres the window; the figure
@@ -273,7 +281,7 @@ end
 * q holds each resolved decision up to the next lat
 let k = 0
 while k lt cycles
-  if cleank[k] gt 0
+  if resolvedk[k] gt 0
     let tq = tlrk[k] + tper - 10p
     if k eq cycles - 1
       let tq = tend
@@ -293,13 +301,13 @@ if (lo gt -1)*(hi lt 1) eq 0
   quit 1
 end
 
-* an unresolved decision more than 1 mV outside the bracket is a latch that failed
+* a decision not set, more than 1 mV outside the bracket, is a latch that failed
 let k = 2
 while k lt cycles
   if cleank[k] eq 0
     if (odk[k] lt lo - 1m) + (odk[k] gt hi + 1m) gt 0
       let kc = k + 1
-      echo "offset: failed, cycle $&kc unresolved away from the threshold"
+      echo "offset: failed, cycle $&kc not set away from the threshold"
       quit 1
     end
   end
@@ -319,5 +327,6 @@ print residual_mv
 print raw_mv
 print bracket_mv
 print unresolved
+print late
 .endc
 .end

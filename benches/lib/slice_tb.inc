@@ -50,9 +50,11 @@ Cwlat lat vss 45f
 Cwvg vgate vss 45f
 Cwvin vin vss 45f
 * defined start: the preamp gates float at t = 0 (cmp), and with mismatch the operating
-* point at ss_cold fails without a level for them; the first auto-zero sets them
-.ic v(xs8.inp)=0.8 v(xs8.inn)=0.8
-.ic v(xd1.inp)=0.8 v(xd1.inn)=0.8 v(xd2.inp)=0.8 v(xd2.inn)=0.8 v(xd3.inp)=0.8 v(xd3.inn)=0.8 v(xd4.inp)=0.8 v(xd4.inn)=0.8
-+ v(xd5.inp)=0.8 v(xd5.inn)=0.8 v(xd6.inp)=0.8 v(xd6.inn)=0.8 v(xd7.inp)=0.8 v(xd7.inn)=0.8 v(xd9.inp)=0.8 v(xd9.inn)=0.8
-+ v(xd10.inp)=0.8 v(xd10.inn)=0.8 v(xd11.inp)=0.8 v(xd11.inn)=0.8 v(xd12.inp)=0.8 v(xd12.inn)=0.8 v(xd13.inp)=0.8 v(xd13.inn)=0.8
-+ v(xd14.inp)=0.8 v(xd14.inn)=0.8 v(xd15.inp)=0.8 v(xd15.inn)=0.8
+* point at ss_cold fails without a level for them; the first auto-zero sets them. inp
+* sits 40 mV above inn, the side the SR latch's q = 0 stands for, so that each StrongARM,
+* evaluating at t = 0, has one solution (equal levels failed a seed at ss_cold).
+.ic v(xs8.inp)=0.82 v(xs8.inn)=0.78
+.ic v(xd1.inp)=0.82 v(xd1.inn)=0.78 v(xd2.inp)=0.82 v(xd2.inn)=0.78 v(xd3.inp)=0.82 v(xd3.inn)=0.78 v(xd4.inp)=0.82 v(xd4.inn)=0.78
++ v(xd5.inp)=0.82 v(xd5.inn)=0.78 v(xd6.inp)=0.82 v(xd6.inn)=0.78 v(xd7.inp)=0.82 v(xd7.inn)=0.78 v(xd9.inp)=0.82 v(xd9.inn)=0.78
++ v(xd10.inp)=0.82 v(xd10.inn)=0.78 v(xd11.inp)=0.82 v(xd11.inn)=0.78 v(xd12.inp)=0.82 v(xd12.inn)=0.78 v(xd13.inp)=0.82 v(xd13.inn)=0.78
++ v(xd14.inp)=0.82 v(xd14.inn)=0.78 v(xd15.inp)=0.82 v(xd15.inn)=0.78
