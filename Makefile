@@ -4,6 +4,9 @@
 #   make enc-vectors       d_cosim deck: known thermometer vectors through the encoder
 #   make bench B=staircase C=tt   one bench at one corner through signoff sim
 #   make test              everything that CI runs (signoff run on each configuration)
+#   make budget-dev        latch offset, clkgen timing, bootstrap level, ladder settling
+#   make offset-open       preamp and latch offset without auto-zero, 30 seeds a corner
+#   make kickback          VIN, C+ plate and tap 8 error at the sampling instant
 SHELL    := /bin/bash
 export PDK := ihp-sg13g2
 ifndef PDK_ROOT
@@ -89,3 +92,68 @@ test: netlists cosim enc-vectors test-measure test-knee
 
 clean:
 	rm -rf build
+
+# ---- error-budget benches outside CI (signoff sim; figures from the run logs) ----
+BUDGET_CORNERS := tt ss_cold ff_hot
+BUDGET_JOBS ?= 2
+
+.PHONY: budget-dev latch-offset clkgen-timing bootstrap-level ladder-settling
+budget-dev: latch-offset clkgen-timing bootstrap-level ladder-settling
+
+# 30 mismatch samples a corner. signoff sim leaves no values for a bench without a
+# row, so mean and sigma come from each sample's run.log; a corner with fewer than
+# 30 samples that printed the figure fails the target.
+latch-offset: netlists
+	@mkdir -p build/budget
+	@status=0; for c in $(BUDGET_CORNERS); do \
+	  out=build/budget/latch_offset_$$c; \
+	  signoff sim signoff/flash.toml latch_offset --corner $$c --samples 30 -j $(BUDGET_JOBS) --out $$out > $$out.log 2>&1; \
+	  awk -v corner=$$c -v out=$$out '$$1 == "latch_offset_mv" && $$2 == "=" && !(FILENAME in seen) {seen[FILENAME] = 1; n++; s += $$3; ss += $$3*$$3} \
+	    END {if (n < 2) {printf "latch_offset %s: %d samples printed latch_offset_mv, 30 needed (%s): FAIL\n", corner, n, out; exit 1} \
+	      m = s/n; v = (ss - n*m*m)/(n - 1); if (v < 0) v = 0; \
+	      printf "latch_offset %s: %d samples, mean %.3f mV, sigma %.3f mV (%s)%s\n", corner, n, m, sqrt(v), out, n < 30 ? ": FAIL, 30 needed" : ""; exit n < 30}' \
+	    /dev/null $$(find $$out/spec/latch_offset -path "*/$${c}_sample_*/run.log" 2>/dev/null) || status=1; \
+	done; exit $$status
+
+# one run a corner; each figure named in $(2) must be in the run's log
+define budget-run
+	@mkdir -p build/budget
+	@status=0; for c in $(BUDGET_CORNERS); do \
+	  out=build/budget/$(1)_$$c; log=$$out/spec/$(1)/$$c/run.log; \
+	  signoff sim signoff/flash.toml $(1) --corner $$c --out $$out > $$out.log 2>&1 || status=1; \
+	  for f in $(2); do \
+	    v=$$(awk -v f=$$f '$$1 == f && $$2 == "=" {v = $$3} END {print v}' $$log 2>/dev/null); \
+	    if [ -n "$$v" ]; then echo "$(1) $$c: $$f = $$v ($$out)"; \
+	    else echo "$(1) $$c: $$f not printed, see $$out.log: FAIL"; status=1; fi; \
+	  done; \
+	done; exit $$status
+endef
+
+clkgen-timing: netlists
+	$(call budget-run,clkgen_timing,aze_lead_ps gap_ps cmp_to_lat_ps lat_width_ps lat_to_az_ps clkd_skew_ps)
+
+bootstrap-level: netlists
+	$(call budget-run,bootstrap_level,boot_vgs_min_mv boot_vgs_max_mv switch_gate_stress_mv)
+
+ladder-settling: netlists
+	$(call budget-run,ladder_settling,tap8_err_mv)
+
+# Preamp and latch without auto-zero: seeds 1 to 30 are the offset bench's numbers,
+# drawn on this bench's devices. A corner with fewer than 30 samples that printed
+# open_mv fails the target.
+.PHONY: offset-open kickback
+offset-open: netlists
+	@mkdir -p build/budget
+	@status=0; for c in $(BUDGET_CORNERS); do \
+	  out=build/budget/offset_open_$$c; \
+	  signoff sim signoff/flash.toml offset_open --corner $$c --samples 30 -j $(BUDGET_JOBS) --out $$out > $$out.log 2>&1; \
+	  awk -v corner=$$c -v out=$$out '$$1 == "open_mv" && $$2 == "=" && !(FILENAME in seen) {seen[FILENAME] = 1; n++; s += $$3; ss += $$3*$$3} \
+	    END {m = n ? s/n : 0; v = n > 1 ? (ss - n*m*m)/(n - 1) : 0; if (v < 0) v = 0; \
+	      printf "offset_open %s: %d samples, mean %.3f mV, sigma %.3f mV (%s)%s\n", corner, n, m, sqrt(v), out, n < 30 ? ": FAIL, 30 needed" : ""; exit n < 30}' \
+	    /dev/null $$(find $$out/spec/offset_open -path "*/$${c}_sample_*/run.log" 2>/dev/null) || status=1; \
+	done; \
+	echo "offset_open: seeds 1 to 30 as in the offset bench; the devices drawn are this bench's, not the fixture's"; \
+	exit $$status
+
+kickback: netlists
+	$(call budget-run,kickback,vin_mv plate_mv tap_mv)
