@@ -100,20 +100,23 @@ BUDGET_JOBS ?= 2
 .PHONY: budget-dev latch-offset clkgen-timing bootstrap-level ladder-settling
 budget-dev: latch-offset clkgen-timing bootstrap-level ladder-settling
 
-# 30 mismatch samples a corner. signoff sim leaves no values for a bench without a
-# row, so mean and sigma come from each sample's run.log; a corner with fewer than
-# 30 samples that printed the figure fails the target.
-latch-offset: netlists
+# 30 mismatch samples a corner of bench $(1), figure $(2). signoff sim leaves no values
+# for a bench without a row, so mean and sigma come from each sample's run.log; a corner
+# with fewer than 30 samples that printed the figure fails the target.
+define budget-samples
 	@mkdir -p build/budget
 	@status=0; for c in $(BUDGET_CORNERS); do \
-	  out=build/budget/latch_offset_$$c; \
-	  signoff sim signoff/flash.toml latch_offset --corner $$c --samples 30 -j $(BUDGET_JOBS) --out $$out > $$out.log 2>&1; \
-	  awk -v corner=$$c -v out=$$out '$$1 == "latch_offset_mv" && $$2 == "=" && !(FILENAME in seen) {seen[FILENAME] = 1; n++; s += $$3; ss += $$3*$$3} \
-	    END {if (n < 2) {printf "latch_offset %s: %d samples printed latch_offset_mv, 30 needed (%s): FAIL\n", corner, n, out; exit 1} \
-	      m = s/n; v = (ss - n*m*m)/(n - 1); if (v < 0) v = 0; \
-	      printf "latch_offset %s: %d samples, mean %.3f mV, sigma %.3f mV (%s)%s\n", corner, n, m, sqrt(v), out, n < 30 ? ": FAIL, 30 needed" : ""; exit n < 30}' \
-	    /dev/null $$(find $$out/spec/latch_offset -path "*/$${c}_sample_*/run.log" 2>/dev/null) || status=1; \
+	  out=build/budget/$(1)_$$c; \
+	  signoff sim signoff/flash.toml $(1) --corner $$c --samples 30 -j $(BUDGET_JOBS) --out $$out > $$out.log 2>&1; \
+	  awk -v corner=$$c -v out=$$out -v f=$(2) '$$1 == f && $$2 == "=" && !(FILENAME in seen) {seen[FILENAME] = 1; n++; s += $$3; ss += $$3*$$3} \
+	    END {m = n ? s/n : 0; v = n > 1 ? (ss - n*m*m)/(n - 1) : 0; if (v < 0) v = 0; \
+	      printf "$(1) %s: %d samples, mean %.3f mV, sigma %.3f mV (%s)%s\n", corner, n, m, sqrt(v), out, n < 30 ? ": FAIL, 30 needed" : ""; exit n < 30}' \
+	    /dev/null $$(find $$out/spec/$(1) -path "*/$${c}_sample_*/run.log" 2>/dev/null) || status=1; \
 	done; exit $$status
+endef
+
+latch-offset: netlists
+	$(call budget-samples,latch_offset,latch_offset_mv)
 
 # one run a corner; each figure named in $(2) must be in the run's log
 define budget-run
@@ -143,17 +146,8 @@ ladder-settling: netlists
 # open_mv fails the target.
 .PHONY: offset-open kickback
 offset-open: netlists
-	@mkdir -p build/budget
-	@status=0; for c in $(BUDGET_CORNERS); do \
-	  out=build/budget/offset_open_$$c; \
-	  signoff sim signoff/flash.toml offset_open --corner $$c --samples 30 -j $(BUDGET_JOBS) --out $$out > $$out.log 2>&1; \
-	  awk -v corner=$$c -v out=$$out '$$1 == "open_mv" && $$2 == "=" && !(FILENAME in seen) {seen[FILENAME] = 1; n++; s += $$3; ss += $$3*$$3} \
-	    END {m = n ? s/n : 0; v = n > 1 ? (ss - n*m*m)/(n - 1) : 0; if (v < 0) v = 0; \
-	      printf "offset_open %s: %d samples, mean %.3f mV, sigma %.3f mV (%s)%s\n", corner, n, m, sqrt(v), out, n < 30 ? ": FAIL, 30 needed" : ""; exit n < 30}' \
-	    /dev/null $$(find $$out/spec/offset_open -path "*/$${c}_sample_*/run.log" 2>/dev/null) || status=1; \
-	done; \
-	echo "offset_open: seeds 1 to 30 as in the offset bench; the devices drawn are this bench's, not the fixture's"; \
-	exit $$status
+	$(call budget-samples,offset_open,open_mv)
+	@echo "offset_open: seeds 1 to 30 as in the offset bench; the devices drawn are this bench's, not the fixture's"
 
 kickback: netlists
 	$(call budget-run,kickback,vin_mv plate_mv tap_mv)
