@@ -29,7 +29,7 @@ Architecture (R1 to R14)
        az level on PMOS overdrive; tap switches sized at tap 8 at ss_cold.
      - ``offset`` and ``overdrive`` at tap 8 in CI; taps 1 and 15 at ss_cold
        and ``skew`` come with the crossings.
-     - cells in place; corners open (see R16)
+     - cells in place; the tap switches at tap 8 are near threshold at ss_cold and restore C+ and C- unevenly before lat, which spreads the residual offset there (R16, doc/failures.md item 22)
    * - R2
      - Gain 6 and tail headroom at ss_cold cannot both hold with a plain
        resistive load.
@@ -37,7 +37,7 @@ Architecture (R1 to R14)
      - PMOS bleeds carry most of each branch current, so the load drop halves
        while gm and RL stay.
      - ``az_op`` at three corners
-     - met: tail margin 154 mV (tt), 84 mV (ss_cold), 220 mV (ff_hot); gain 8.2, 9.4, 6.3
+     - met: tail margin 137 mV (tt), 90 mV (ss_cold), 184 mV (ff_hot); gain 8.13, 8.88, 6.42 (``az_op``, CI at 7ec5e04)
    * - R3
      - The lowest gain may sit at ss, 105 C, bcs passives, which no corner
        covers.
@@ -50,15 +50,15 @@ Architecture (R1 to R14)
      - budget
      - Offsets referred through alpha A; alpha printed.
      - ``az_op`` prints alpha and gain_vin
-     - open: alpha reads 0.51 (tt), 0.45 (ss_cold), 0.52 (ff_hot), far under the 0.85 aim; the cause (the pair's Cgs with Cgd times the gain, the switches and the dummies) is the next issue's work
+     - open: alpha reads 0.54 (tt), 0.46 (ss_cold), 0.54 (ff_hot), far under the 0.85 aim; with the preamp still settling at lat it leaves about 3 mV at lat per mV of input at ss_cold, and the latch's offset dominates the residual there (doc/failures.md item 22)
    * - R5
      - Kickback budgeted at the latch instant, where it cancels; the error is
        the tap and VIN left over at the next aze edge.
      - budget
      - Budgeted as tap and VIN error at the aze edge (2 mV).
-     - ``overdrive`` prints the effective overdrive at each sampling instant;
-       the ``kickback`` bench comes with R16.
-     - open: the first cut is 5 to 18 times over (R16)
+     - ``make kickback`` (VIN, C+ plate and tap 8 at each sampling instant after
+       full-scale steps, three corners); ``make ladder-settling``
+     - open: see doc/error-budget.md for the figures; tap 8 is 4.6 mV (tt) and 5.1 mV (ff_hot) off at the sampling instant when VIN alternates VREFN and VREFP every conversion (``make ladder-settling``)
    * - R6
      - Sampling-instant budget counted aze edges only.
      - budget
@@ -68,8 +68,10 @@ Architecture (R1 to R14)
    * - R7
      - Slice benches fed phases from bench sources.
      - fixture
-     - The fixture takes clkgen, bootstrap and biastree loaded by 14
-       ``slice_load`` copies.
+     - The fixture takes clkgen, bootstrap and biastree loaded by the 14 other
+       slices, each a full slice on its own ladder segment as in flash4 (the
+       reduced load slices of the first cut drew three times a slice's current
+       from VIN; doc/failures.md item 17).
      - benches/lib/slice_tb.inc in ``offset``, ``overdrive``, ``az_op``
      - done
    * - R8
@@ -77,7 +79,7 @@ Architecture (R1 to R14)
      - row not measured
      - Both feedback paths broken by DC-closed probes in anti-phase.
      - ``az_loop``; known-answer cases in ``make test-measure``
-     - done: 94.9 deg (tt), 83.7 deg (ss_cold), 95.4 deg (ff_hot), CI at 7c9a7e0
+     - done: 94.9 deg (tt), 85.4 deg (ss_cold), 95.4 deg (ff_hot), with the common-mode feedback (CI at 7ec5e04)
    * - R9
      - vlnggen reorders ports; a loose latency hides a slip.
      - binding row
@@ -92,7 +94,7 @@ Architecture (R1 to R14)
      - NMOS pair, loads to VDD, each drain to its own gate in az, q = 1 above
        the tap.
      - ``overdrive`` checks the sign; ``az_op`` prints latch_cm_v
-     - sign checked at tt (q = 1 above the tap); latch input level 0.83 V (tt), 0.80 V (ss_cold), 0.87 V (ff_hot)
+     - sign checked at every corner (q = 1 above the tap); latch input level 0.82 V (tt), 0.81 V (ss_cold), 0.84 V (ff_hot)
    * - R11
      - The aze lead over az shrinks at sf and fs.
      - binding row
@@ -138,17 +140,21 @@ First transistor cut (R15 to R25)
      - binding row
      - Levels every four cycles; the source nodes saved.
      - ``staircase`` at three corners
-     - done: 64 of 64 codes right at tt, ss_cold and ff_hot; 5.13 mW at tt (CI at 7c9a7e0)
+     - done: 64 of 64 codes right at tt, ss_cold and ff_hot; 5.24 mW at tt (CI at 7ec5e04)
    * - R16
      - Residual offset at tt, 12 seeds: mean -9.4 mV, sigma 1.3 mV. VIN is
        pushed off its source at the aze edge by the feedback switches' charge;
        tgate_fb's NMOS never conducts; the VIN switch throws the floating C+
        bottom plate 140 mV low and the preamp is still settling at lat.
      - binding row
-     - First part: tgate_fb is a 2u PMOS with a 1u gate-side dummy (its NMOS never conducted); the VIN switch is 1u; a 1.25u dummy on C-'s bottom plate, gate on vgate, moves xn with xp so the gap before cmp is common mode. Open: the tt residual, the tap's kickback after a full-scale cycle, the ss_cold compare timing, and R26.
-     - no-mismatch residual at tt, ``overdrive`` effective overdrive at three
-       corners, ``az_op`` settle_mv
-     - partly done: no-mismatch residual -10.6 to -1.6 mV (tt), +1.3 mV (ss_cold), -1.2 mV (ff_hot); VIN within 0.8 mV of its source at the aze fall at every corner; settle_mv -1.6, -3.2, -2.3 mV; open
+     - tgate_fb is a 2u PMOS with a 1u gate-side dummy; the VIN switch is 1u; a
+       1.25u dummy on C-'s bottom plate, gate on vgate. The memory of a full-scale
+       cycle (the preamp's common mode settling through RL in az, about 2 ns at
+       ss_cold) is mended by common-mode feedback through the tail: 100 fF from the
+       tail to M3's gate, 106 kOhm from the bias (doc/failures.md items 19 to 21).
+     - no-mismatch ``offset`` at three corners; ``overdrive`` at three corners;
+       ``az_op`` settle_mv; ``make kickback``
+     - partly done: overdrive met at every corner (no wrong decision); no-mismatch residual -1.40 mV (tt), -0.08 mV with a 1.6 mV bracket (ss_cold), -1.54 mV (ff_hot), outside the +/-1 mV aim at tt and ff_hot after three attempts (item 21); settle_mv -1.48, -3.67, -2.17 mV, over the 1 mV aim (signoff sim at b3c8237 and 297175a); open
    * - R17
      - CI cannot finish: twelve transients a sample, 90 samples; the staircase
        hit its cap under load.
@@ -156,14 +162,15 @@ First transistor cut (R15 to R25)
      - One transient a sample with the search inside it (stop, alter, resume),
        ten cycles; trap with reltol 1e-3 chosen per bench.
      - doc/ci-times.md; the five-seed comparison against gear and reltol 1e-4
-     - done for the circuit of 7c9a7e0: whole CI 30.8 min; the option comparisons were made on the first-cut slice and are not yet repeated
+     - done: whole CI time in doc/ci-times.md; the five-seed comparison against gear and reltol 1e-4 is repeated on the repaired slice there
    * - R18
      - ss_cold staircase and every mismatch sample stopped at the operating
        point.
      - corner row void
-     - .ic on each SR latch (q = 0) in ``slice`` and ``slice_load``. Pinning the
-       preamp gates and the StrongARM outputs as well broke flash4's operating
-       point at ss_cold, so only the latch is set (doc/failures.md).
+     - .ic on each SR latch (q = 0) in ``slice``; in the fixture, each preamp's
+       gates with inp 40 mV above inn, the side q = 0 stands for. Pinning the
+       StrongARM outputs as well broke flash4's operating point at ss_cold
+       (doc/failures.md items 10 and 23).
      - every run log shows "gmin stepping completed" before the transient
      - done at tt, ss_cold, ff_hot
    * - R19
@@ -178,21 +185,23 @@ First transistor cut (R15 to R25)
      - row not measured
      - Edges counted from the sampling instants; effective overdrive printed.
      - ``overdrive`` at three corners
-     - done: every figure prints at three corners (2, 2 and 1 wrong decisions; the row stays open under R16)
+     - done: every figure prints at three corners; the VIN steps now fall in cmp at every corner after three warm-up conversions (doc/failures.md item 18)
    * - R21
      - ``az_op`` lost its measures to ``destroy all``; replica gate at 0.5 V;
        a 95 % knee read a saturated tail as -120 mV of margin.
      - rows not measured
-     - One transient; replica gate at v(ib); knee where gds falls to twice its
-       value at 0.6 V, tested on a square-law case of known Vdsat.
+     - One transient; replica gate at the tail device's gate at the sampling
+       instant (g3, behind the common-mode feedback); knee where gds falls to
+       twice its value at 0.6 V, tested on a square-law case of known Vdsat.
      - ``az_op`` at three corners; ``make test-measure``
-     - met: tail margin 154 mV (tt), 84 mV (ss_cold), 220 mV (ff_hot); gain 8.2, 9.4, 6.31
+     - met: tail margin 137 mV (tt), 90 mV (ss_cold), 184 mV (ff_hot); gain 8.13, 8.88, 6.42 (CI at 7ec5e04)
    * - R22
      - ``slice_load`` tied each StrongARM input to its tap, which kicked tap 8.
      - fixture error
-     - The loads' StrongARM inputs sit on the supply and the replica level.
+     - The reduced load slice is gone: the fixture holds 14 full slices, so the
+       taps carry what flash4's taps carry.
      - fixture, ``overdrive`` prints v(t8) at the sampling instant
-     - done in the fixture; the tap still moves with VIN's kickback (R16)
+     - done
    * - R23
      - ``az_loop`` biased the preamp from ideal current sources.
      - stand-in
@@ -201,17 +210,23 @@ First transistor cut (R15 to R25)
      - ``az_loop`` at three corners
      - done: bootstrap level in az 1.70 V (tt), 1.65 V (ss_cold), 1.74 V (ff_hot) with VIN at tap 8 (CI at 7c9a7e0)
    * - R24
-     - benches/dev/ held hand-run decks with ideal sources, run by nothing.
+     - The hand-run development decks held ideal sources and their own kit
+       set-up, and nothing ran them.
      - maintainability
-     - Budget benches as make targets through ``signoff sim``.
-     - ``make budget`` (later work)
-     - open
+     - Four plain decks listed in the configuration with no row (CI does not run
+       them), each behind a make target through ``signoff sim``; the old decks
+       are deleted.
+     - ``make budget-dev``: ``latch-offset`` (30 seeds a corner),
+       ``clkgen-timing``, ``bootstrap-level``, ``ladder-settling``
+     - done; figures in doc/error-budget.md
    * - R25
      - raw_mv was read inside the aze edge's injection.
      - datasheet figure
      - The stored voltage is read before the aze edge begins.
-     - ``offset`` prints raw_mv
-     - met: tail margin 154 mV (tt), 84 mV (ss_cold), 220 mV (ff_hot); gain 8.2, 9.4, 6.35
+     - ``offset`` prints raw_mv; ``make offset-open`` measures the preamp-plus-latch
+       offset without auto-zero on seeds 1 to 30 (drawn on its own netlist's
+       devices)
+     - done: figures in doc/error-budget.md
    * - R26
      - The 1.25u dummy on C-'s bottom plate (R16) has its gate on vgate, VIN plus
        about 0.92 VDD in az, while its channel sits at the tap: its oxide sees
@@ -221,5 +236,7 @@ First transistor cut (R15 to R25)
      - none yet: a gate drive referred to the tap (a second, small bootstrap per
        slice, or a dummy on a tap-referred phase) is the candidate.
      - a transient over the range that prints the dummy's worst gate-to-channel
-       voltage (later work)
-     - open
+       voltage (later work); ``make bootstrap-level`` prints the VIN switch's:
+       its gate-to-bulk voltage reaches 1.89 to 1.98 V (VIN plus VDD against the
+       grounded body), gate-to-channel about 1.15 V
+     - open, with the VIN switch's gate-to-bulk stress added

@@ -6,8 +6,9 @@ adaptive equaliser of an optical-link receiver. Input 0.35 to 0.85 V single-ende
 is auto-zeroed once per conversion by input offset storage: its input capacitors hold the
 preamplifier's offset and are the sample-and-hold.
 
-The whole converter runs on first-cut transistors and converts the staircase right at
-every corner; the residual offset and the 4 mV overdrive rows are still open (see the
+The whole converter runs on transistors and converts the staircase right at every corner,
+and each comparator decides a 4 mV overdrive right after a full-scale conversion at every
+corner. The residual offset is met at tt and still open at ss_cold and ff_hot (see the
 table below and `signoff/pending`).
 
 ## Block diagram
@@ -25,34 +26,43 @@ table below and `signoff/pending`).
 
 Slice (spice/slice.spice): C+ and C- (cap_cmim, ~100 fF), the NMOS VIN switch on the
 bootstrapped gate with a matching dummy on C-'s bottom plate, tap switches, PMOS feedback
-switches with gate-side dummies, `preamp` (NMOS pair, rppd loads, PMOS bleeds),
+switches with gate-side dummies, `preamp` (NMOS pair, rppd loads, PMOS bleeds, and
+common-mode feedback through the tail that settles auto-zero after a full-scale cycle),
 `strongarm`, `srlatch` and its ladder segment. Leaf cells are xschem schematics in
 `xschem/`; `slice` and `flash4` are hand-written SPICE in `spice/`; the encoder is in `rtl/`.
 
 ## Results
 
 Schematic figures (no block is drawn yet), from the `signoff run` of CI on a clean clone
-at commit 7c9a7e0 unless the run column says otherwise. Corners: tt (1.2 V, 27 C),
-ss_cold (ss, 1.14 V, -40 C, wcs passives), ff_hot (ff, 1.26 V, 105 C, bcs passives).
+at commit 7ec5e04 (CI_FINAL at bb71217 with the same figures) unless the run column says
+otherwise. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, wcs passives), ff_hot
+(ff, 1.26 V, 105 C, bcs passives).
 
 | figure | tt | ss_cold | ff_hot | limit | run |
 |---|---|---|---|---|---|
 | staircase, wrong codes of 64 | 0 | 0 | 0 | 0 | `staircase` |
-| power | 5.13 mW | 4.52 mW | 5.82 mW | 9 mW at tt | `staircase` |
-| auto-zero loop phase margin | 94.9 deg | 83.7 deg | 95.4 deg | 60 deg | `az_loop` |
-| preamp gain | 8.15 | 9.40 | 6.32 | 6 | `az_op` |
-| tail Vds minus Vdsat | 154 mV | 84 mV | 220 mV | 0 | `az_op` |
-| input divider alpha | 0.52 | 0.45 | 0.52 | aim 0.85 | `az_op` |
-| preamp settling at lat, input-referred | -1.5 mV | -3.2 mV | -2.3 mV | aim 1 mV | `az_op` |
-| residual offset, abs(mean) + 3 sigma (valid samples of 30) | 4.6 mV (29) | 8.8 mV (15) | 7.8 mV (30) | 8 mV | `offset`; the voided samples ended with decisions that were not monotonic in the input |
-| offset before auto-zero, stored on the capacitors, sigma | 2.8 mV | 2.8 mV | 2.7 mV | datasheet | `offset` raw_mv |
-| wrong decisions on +/-4 mV | 2 | 2 | 1 | 0 | `overdrive` |
+| power | 5.24 mW | 4.66 mW | 5.78 mW | 9 mW at tt | `staircase` |
+| wrong decisions on +/-4 mV after a full-scale cycle | 0 | 0 | 0 | 0 | `overdrive` |
+| latch slack at +/-4 mV (lat fall less resolution) | 807 ps | 409 ps | 1040 ps | | `overdrive` |
+| auto-zero loop phase margin | 94.9 deg | 85.4 deg | 95.4 deg | 60 deg | `az_loop` |
+| preamp gain | 8.13 | 8.88 | 6.42 | 6 | `az_op` |
+| tail Vds minus Vdsat | 137 mV | 90 mV | 184 mV | 0 | `az_op` |
+| input divider alpha | 0.54 | 0.46 | 0.54 | aim 0.85 | `az_op` |
+| preamp settling at lat, input-referred | -1.5 mV | -3.7 mV | -2.2 mV | aim 1 mV | `az_op` |
+| residual offset, abs(mean) + 3 sigma, 30 seeds | 5.71 mV | 9.48 mV | 10.03 mV | 8 mV | `offset` (mean -1.30, -0.20, -1.77 mV; sigma 1.47, 3.09, 2.75 mV; every sample valid) |
+| offset stored on the capacitors in az, sigma, same seeds | 1.80 mV | 1.86 mV | 1.74 mV | datasheet | `offset` raw_mv (preamp offset times A / (1 + A)) |
+| preamp and latch offset without auto-zero, at the preamp gates, sigma | 2.67 mV | 2.58 mV | 3.01 mV | datasheet | `make offset-open`, seeds 1 to 30 on its own netlist, circuit of 2c02826 |
+| no-mismatch residual | -1.40 mV | -0.08 mV | -1.54 mV | aim +/-1 mV | `offset` with no mismatch, signoff sim at b3c8237 and 297175a |
 | encoder through d_cosim, 52 known vectors with bubbles | 0 mismatches | | | | `make enc-vectors` (Verilator) |
 
-Every open row, with its reason, is in `signoff/pending`. The residual offset and the
-4 mV overdrive are open: after a full-scale conversion VIN and the tap are still a few mV
-off at the next sampling instant, and at ss_cold the comparator finishes late
-(doc/design_review.rst, R16).
+Every open row, with its reason, is in `signoff/pending`. The residual offset is open at
+ss_cold and ff_hot: at lat the preamplifier has only about three times the input
+(alpha is about 0.5 and the preamp is still settling), so the latch's own offset and the
+uneven restoring of C+ and C- by the mid-rail tap switches at ss_cold spread the
+threshold (doc/failures.md, item 22; doc/design_review.rst, R4 and R16).
+
+Budget benches outside CI (`make budget-dev`, `make offset-open`, `make kickback`) run
+through `signoff sim`; their figures are in `doc/error-budget.md`.
 
 ## Set up and run
 

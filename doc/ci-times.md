@@ -1,25 +1,29 @@
 # CI times
 
-The whole `.ci/run` took 1846 s (30.8 min of wall time, 229 CPU minutes) on a clean
-clone with an empty HOME, on 8 cores, at commit 7c9a7e0 (the circuit and benches of
-this table), and 1826 s (227 CPU minutes) at dbeba7c, which changed only documents
-and the Makefile's PDK_ROOT check; every figure of the two runs is the same. The
-project's budget is 30 minutes, never above 60; CI stops at 120.
+The whole `.ci/run` took 2181 s (36.4 min of wall time, 270 CPU minutes) on a clean
+clone with an empty HOME, on 8 cores, at commit 7ec5e04 (the circuit and benches of this
+table; that run failed only on a pending row that signoff no longer keeps, see below),
+and CI_FINAL at bb71217, which changed only signoff/pending and the Makefile's budget
+targets. The project's budget is 30 minutes, never above 60; CI stops at 120. The run
+is over the 30-minute aim: the fixture's overdrive run grew from four to seven
+conversions (warm-up), and each offset sample takes about 20 s more than at 7c9a7e0 under
+the same load.
 
 Each bench's time below is one ngspice run under that load, read from its run folder
-(the log's last write less the command's start). The offset bench runs once a sample.
+(the log's last write less the command file's). The offset bench runs once a sample.
 
 | bench | tt | ss_cold | ff_hot | runs | CPU share |
 |---|---|---|---|---|---|
-| staircase (68 conversions of flash4) | 1013 s | 995 s | 1005 s | 3 | 50 min, 22 % |
-| offset (one ten-cycle transient a sample) | 113 s mean, 138 s max | 116 s, 144 s | 110 s, 124 s | 90 | 170 min, 74 % |
-| overdrive | 55 s | 49 s | 38 s | 3 | 2.4 min |
-| az_op | 69 s | 81 s | 63 s | 3 | 3.6 min |
-| az_loop | 13 s | 12 s | 10 s | 3 | 0.6 min |
-| fault preamp_load_half (az_op at three corners) | | | | 3 | 84 s of wall time |
+| staircase (68 conversions of flash4) | 1045 s | 966 s | 1034 s | 3 | 50.7 min, 19 % |
+| offset (one ten-cycle transient a sample) | 130 s mean, 154 s max | 156 s, 190 s | 134 s, 143 s | 90 | 209.9 min, 78 % |
+| overdrive (seven conversions) | 97 s | 102 s | 92 s | 3 | 4.8 min |
+| az_op | 84 s | 107 s | 88 s | 3 | 4.6 min |
+| az_loop | 13 s | 14 s | 12 s | 3 | 0.7 min |
+| fault preamp_load_half (az_op at three corners) | | | | 3 | 92 s of wall time |
 
 The rest (netlists, the co-simulation library, the d_cosim vector deck and the
-known-answer cases) takes under a minute.
+known-answer cases) takes under a minute. The budget benches (`make budget-dev`,
+`make offset-open`, `make kickback`) are not part of CI.
 
 ## Simulator options
 

@@ -134,3 +134,26 @@ Each design failure met, its cause and its fix (or its state where the fix is st
     at 0.75 um and 1.25 um (tt -1.48 and -1.31 mV): the C- dummy moves ss_cold by about
     4 mV for each 0.25 um and tt by 0.5 mV, so it cannot trim tt without spoiling ss_cold.
     Kept at 1.25 um; the residual row holds it (|mean| + 3 sigma).
+22. **residual_offset misses at ss_cold and ff_hot (pending after three attempts).**
+    (1) First round of R16 (CI at 7c9a7e0): 4.6 mV at tt (29 of 30 seeds), 8.8 mV at
+    ss_cold on the 15 seeds that finished, 7.8 mV at ff_hot. (2) This round: the fixture
+    with 14 full slices, the common-mode feedback (19) and a search that survives a late
+    latch (20), `signoff sim offset --samples 30` at 297175a: tt 5.71 mV (mean -1.30,
+    sigma 1.47), ss_cold 9.48 mV (mean -0.20, sigma 3.09), ff_hot 10.03 mV (mean -1.77,
+    sigma 2.75), every one of the 90 samples valid. Analysis from the per-cycle logs at
+    ss_cold: at lat the preamp's output moves only about 3 mV per mV of input (alpha A is
+    4.1 settled, but the preamp's time constant is 536 ps against 1.04 ns from cmp to
+    lat); the input at which that output crosses zero spreads from -4.6 to +3.2 mV over
+    the seeds, because at 0.6 V and ss_cold both halves of the tap switches sit near
+    threshold and restore C+ and C- unevenly after the gap; and the latch's own offset
+    (sigma 4.5 mV at its input at tt and ss_cold, 6.9 mV at ff_hot, `make latch-offset`)
+    enters divided by that gain (3.5 at ff_hot: gain 6.4 times alpha 0.54). (3) Tap
+    switches twice as wide (8u NMOS, 16u PMOS), 16 seeds at ss_cold: sigma fell to
+    1.77 mV as the analysis predicts, but the mean moved to -4.99 mV with the wider
+    switches' charge: 10.3 mV. The row stays in signoff/pending. Next: alpha (R4, the
+    pair's Cgs), a larger StrongARM pair, tap switches with more overdrive at ss_cold, and
+    the dummies balanced again for them.
+23. **The fixture's operating point failed one seed at ss_cold.** With every preamp gate
+    started at 0.8 V, seed 11 at ss_cold failed gmin and source stepping: at t = 0 each
+    StrongARM evaluates with equal inputs. Fix: the fixture starts inp 40 mV above inn,
+    the side that the SR latch's q = 0 stands for; 0.78 V on both also converged there.
