@@ -58,7 +58,7 @@ Architecture (R1 to R14)
      - Budgeted as tap and VIN error at the aze edge (2 mV).
      - ``make kickback`` (VIN, C+ plate and tap 8 at each sampling instant after
        full-scale steps, three corners); ``make ladder-settling``
-     - open: see doc/error-budget.md for the figures; tap 8 is 4.6 mV (tt) and 5.1 mV (ff_hot) off at the sampling instant when VIN alternates VREFN and VREFP every conversion (``make ladder-settling``)
+     - open: at the sampling instant after full-scale steps VIN is 1.5, 2.3, 1.1 mV off, C+'s bottom plate 4.6, 6.5, 3.8 mV and tap 8 5.8, 4.5, 5.3 mV (tt, ss_cold, ff_hot; ``make kickback`` at bb71217); tap 8 is 4.6 mV (tt) and 5.1 mV (ff_hot) off when VIN alternates VREFN and VREFP every conversion (``make ladder-settling``)
    * - R6
      - Sampling-instant budget counted aze edges only.
      - budget

@@ -34,7 +34,7 @@ common-mode feedback through the tail that settles auto-zero after a full-scale 
 ## Results
 
 Schematic figures (no block is drawn yet), from the `signoff run` of CI on a clean clone
-at commit 7ec5e04 (CI_FINAL at bb71217 with the same figures) unless the run column says
+at commit 7ec5e04 (and at bb71217, the final CI run, with the same figures) unless the run column says
 otherwise. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, wcs passives), ff_hot
 (ff, 1.26 V, 105 C, bcs passives).
 

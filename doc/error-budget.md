@@ -15,7 +15,7 @@ layout yet.
 | of which: switch charge injection | abs(mean) <= 0.5 mV, sigma <= 0.3 mV | no-mismatch `offset` | no-mismatch residual -1.40 mV (tt), -0.08 mV with a 1.6 mV bracket (ss_cold), -1.54 mV (ff_hot), signoff sim at b3c8237 and 297175a; over budget, three attempts in doc/failures.md item 21 |
 | preamp settling at lat | within 1 mV input-referred | `az_op` settle_mv | -1.48 mV (tt), -3.67 mV (ss_cold, time constant 536 ps), -2.17 mV (ff_hot), signoff sim at b3c8237; over the aim |
 | ladder mismatch (rppd) | 3 sigma tap error <= 2 mV | `ladder` (make target, later work) | not built. Ladder settling (`make ladder-settling`, flash4 with VIN alternating VREFN and VREFP every conversion): tap 8 off by 4.60 mV (tt), 2.64 mV (ss_cold), 5.13 mV (ff_hot) at the sampling instants of conversions 5 to 10, still growing, so a lower bound; run on the working tree during this round, before 7ec5e04 |
-| kickback: tap and VIN error at the aze edge (R5) | <= 2 mV | `kickback` (later work); `overdrive` prints the effective overdrive meanwhile | VIN within 0.8 mV of its source at every corner on small steps (no-mismatch fixture search); after a full-scale cycle VIN is 1.5 to 2.5 mV and tap 8 up to 4 mV off at tt, and VIN 35 mV off at ss_cold (`overdrive`, CI at 7c9a7e0), over budget |
+| kickback: tap and VIN error at the aze edge (R5) | <= 2 mV | `make kickback` (fixture, VIN through VREFN, tap + 4 mV, VREFP, tap - 4 mV after three warm-up conversions, read where aze falls through VDD/2) | worst over the four conversions, tt / ss_cold / ff_hot: VIN 1.53 / 2.34 / 1.12 mV, C+ bottom plate 4.62 / 6.54 / 3.80 mV, tap 8 5.83 / 4.53 / 5.30 mV, run on bb71217 after the CI run; over budget. Before the common-mode feedback (circuit of 2c02826): VIN 2.08 / 2.71 / 1.67 mV, plate 5.95 / 7.11 / 5.17 mV, tap 2.80 / 5.05 / 2.70 mV. Part of the plate and tap error is common to C+ and C-; the differential sample error is not yet formed |
 | sampling instant (R6) | <= 10 ps between slices, <= 20 ps over VIN at ss_cold | `skew` (later work) | not built. Phase timing (`make clkgen-timing`, fixture, third conversion): aze leads az by 119, 150, 98 ps; gap 218, 285, 176 ps; cmp to lat 770, 1044, 596 ps; lat 1016, 668, 1244 ps (tt, ss_cold, ff_hot) |
 | noise (estimate from .noise and kT/C, not a transient figure) | <= 0.7 mV rms | `noise` (later work) | kT/C of the 100 fF input capacitors is 0.2 mV rms (hand figure) |
 | total, RSS of 3-sigma terms | <= 9 mV | model | not yet |
