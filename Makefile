@@ -34,6 +34,37 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	@test -s $@ || { echo "netlist $@ not written"; exit 1; }
 	@! grep -n -i 'is missing' $@ || { echo "missing symbol in $@"; rm -f $@; exit 1; }
 
+# ---- the drawn slice (Magic Tcl with the kit's device generators) ----
+# build/layout holds the block cells, the resistors' GDS and slice.mag; build/slice
+# holds the slice's netlist with its children's subcircuits, for LVS.
+MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+SLICE_KIDS := tgate tgate_fb preamp strongarm srlatch ladder_seg
+
+.PHONY: layout layout-png
+layout: build/layout/slice.mag build/slice/slice.spice
+
+# the resistors are the kit's KLayout PCells (Magic's own rppd and rhigh lack EXTBlock),
+# read into Magic with their layers kept
+PYTHON_EXE ?= python3
+build/layout/slice.mag: $(wildcard layout/*.tcl layout/*.py)
+	@rm -rf $(@D) && mkdir -p $(@D)
+	$(PYTHON_EXE) layout/resistors.py $(@D)/resistors.gds
+	cd $(@D) && $(MAGIC) ../../layout/slice.tcl > slice.log 2>&1; \
+	  test -s slice.mag && grep -q '^layout: slice written' slice.log || { tail -30 slice.log; echo "slice.mag not written"; exit 1; }
+
+# The estimated wire loads (Cw*) stand for wires that the layout draws, so the LVS
+# netlist leaves them out.
+build/slice/slice.spice: $(SLICE_KIDS:%=build/xschem/%.spice) spice/slice.spice
+	@mkdir -p $(@D)
+	{ echo "* slice with its children, written by make from build/xschem and spice/slice.spice"; \
+	  cat $(SLICE_KIDS:%=build/xschem/%.spice); grep -v '^Cw' spice/slice.spice; } > $@
+	@! grep -q '^Cw' $@
+
+# the datasheet's layout picture, committed as doc/slice_layout.png
+layout-png: build/layout/slice.mag
+	cd build/layout && $(MAGIC) ../../layout/write_gds.tcl > gds.log 2>&1; test -s slice.gds || { tail -20 gds.log; exit 1; }
+	$(PYTHON_EXE) layout/png.py build/layout/slice.gds doc/slice_layout.png
+
 # ---- encoder co-simulation (d_cosim with Verilator through ngspice vlnggen) ----
 RTL := rtl/flash4_enc.sv rtl/flash4_enc_cosim.sv
 cosim: build/cosim/flash4_enc_cosim.so
@@ -85,7 +116,7 @@ test-knee: build/xschem/preamp.spice
 bench: netlists cosim
 	signoff sim signoff/flash.toml $(B) --corner $(C)
 
-test: netlists cosim enc-vectors test-measure test-knee
+test: netlists cosim layout enc-vectors test-measure test-knee
 	signoff lock
 	for f in signoff/*.toml; do case $$f in *.limits.toml) continue;; esac; \
 	  signoff run $$f || exit 1; done

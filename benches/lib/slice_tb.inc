@@ -49,6 +49,11 @@ Cwcmpb cmp_b vss 45f
 Cwlat lat vss 45f
 Cwvg vgate vss 45f
 Cwvin vin vss 45f
+* each SR latch starts resolved to q = 0 (the drawn slice's extraction carries no
+* initial condition of its own)
+.ic v(q)=0 v(xs8.qb)={vdd} v(qd1)=0 v(xd1.qb)={vdd} v(qd2)=0 v(xd2.qb)={vdd} v(qd3)=0 v(xd3.qb)={vdd} v(qd4)=0 v(xd4.qb)={vdd}
++ v(qd5)=0 v(xd5.qb)={vdd} v(qd6)=0 v(xd6.qb)={vdd} v(qd7)=0 v(xd7.qb)={vdd} v(qd9)=0 v(xd9.qb)={vdd} v(qd10)=0 v(xd10.qb)={vdd}
++ v(qd11)=0 v(xd11.qb)={vdd} v(qd12)=0 v(xd12.qb)={vdd} v(qd13)=0 v(xd13.qb)={vdd} v(qd14)=0 v(xd14.qb)={vdd} v(qd15)=0 v(xd15.qb)={vdd}
 * defined start: the preamp gates float at t = 0 (cmp), and with mismatch the operating
 * point at ss_cold fails without a level for them; the first auto-zero sets them. inp
 * sits 40 mV above inn, the side the SR latch's q = 0 stands for, so that each StrongARM,
