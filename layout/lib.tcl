@@ -80,3 +80,22 @@ proc lib::mos {type x y w l nf args} {
     flatten -doinplace [getcell lib_device child 0 0]
     cellname delete lib_device
 }
+
+# via1 cut alone, for blocks that draw their own landings
+proc lib::cut {x y} {
+    square via1 $x $y 0.2
+}
+
+# port label on a shape that is already drawn
+proc lib::label_port {name layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# poly contact for a gate, with a Metal1 landing `half` tall each side of y
+proc lib::gatecont {x y half} {
+    square poly $x $y 0.3
+    square pc $x $y 0.16
+    rect m1 [expr {$x - 0.13}] [expr {$y - $half}] [expr {$x + 0.13}] [expr {$y + $half}]
+}

@@ -2,71 +2,35 @@
 # interdigitated A B A B so that the mirror maps it onto itself with inp and
 # inn exchanged.
 
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+
 namespace eval strongarm {
     variable axis 0
 }
 
-proc strongarm::rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# device from the kit's generator, diffusion centred at x y, without vias or
-# labels, flattened into the block; the generator centres its bounding box, so
-# a poly contact on one side only moves the diffusion by 0.095 um
-proc strongarm::mos {type x y w l nf args} {
-    set params [dict merge [sg13g2::${type}_defaults] \
-        [list w $w l $l nf $nf doports 0 viasrc 0 viadrn 0 viagate 0] $args]
-    set shift [expr {0.095 * ([dict get $params topc] - [dict get $params botc])}]
-    cellname create strongarm_device
-    magic::pushstack strongarm_device
-    sg13g2::${type}_draw $params
-    magic::popstack
-    box values $x [expr {$y + $shift}] $x [expr {$y + $shift}]
-    flatten -doinplace [getcell strongarm_device child 0 0]
-    cellname delete strongarm_device
-}
-
-proc strongarm::via1 {x y} {
-    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc strongarm::pin {name layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
-
-# poly contact with its Metal1 pad
-proc strongarm::gatecont {x y} {
-    rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.08}] [expr {$x + 0.13}] [expr {$y + 0.08}]
-}
-
 # Metal1 pad under a via, for vias that land on a gate bar
 proc strongarm::via1pad {x y} {
-    rect m1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
-    via1 $x $y
+    lib::rect m1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
+    lib::cut $x $y
 }
 
 # the left-half shape and its mirror image about the vertical axis
 proc strongarm::both {layer x1 y1 x2 y2} {
     variable axis
-    rect $layer $x1 $y1 $x2 $y2
-    rect $layer [expr {2 * $axis - $x2}] $y1 [expr {2 * $axis - $x1}] $y2
+    lib::rect $layer $x1 $y1 $x2 $y2
+    lib::rect $layer [expr {2 * $axis - $x2}] $y1 [expr {2 * $axis - $x1}] $y2
 }
 
 proc strongarm::both_via1 {x y} {
     variable axis
-    via1 $x $y
-    via1 [expr {2 * $axis - $x}] $y
+    lib::cut $x $y
+    lib::cut [expr {2 * $axis - $x}] $y
 }
 
 proc strongarm::both_mos {type x y w l nf args} {
     variable axis
-    mos $type $x $y $w $l $nf {*}$args
-    mos $type [expr {2 * $axis - $x}] $y $w $l $nf {*}$args
+    lib::mos $type $x $y $w $l $nf {*}$args
+    lib::mos $type [expr {2 * $axis - $x}] $y $w $l $nf {*}$args
 }
 
 proc draw_strongarm {} {
@@ -87,19 +51,19 @@ proc draw_strongarm {} {
 
     # tail: vss tail vss, clk contacts below it, away from the pair's gates;
     # the vss contacts reach the rail over the clk bar on Metal2
-    strongarm::mos sg13_lv_nmos $x0 $ytail 2 0.13 2 topc 0 botc 1
+    lib::mos sg13_lv_nmos $x0 $ytail 2 0.13 2 topc 0 botc 1
     set yclk [expr {$ytail - 1.22}]
-    strongarm::rect m1 0 [expr {$yclk - 0.08}] $width [expr {$yclk + 0.08}]
+    lib::rect m1 0 [expr {$yclk - 0.08}] $width [expr {$yclk + 0.08}]
     foreach x [list [expr {$x0 - 0.51}] [expr {$x0 + 0.51}]] {
-        strongarm::via1 $x [expr {$ytail - 0.7}]
-        strongarm::via1 $x 0.25
-        strongarm::rect m2 [expr {$x - 0.1}] 0.1 [expr {$x + 0.1}] [expr {$ytail - 0.55}]
+        lib::cut $x [expr {$ytail - 0.7}]
+        lib::cut $x 0.25
+        lib::rect m2 [expr {$x - 0.1}] 0.1 [expr {$x + 0.1}] [expr {$ytail - 0.55}]
     }
-    strongarm::via1 $x0 $ytail
+    lib::cut $x0 $ytail
 
     # input pair, one row of ten fingers: dummy, A A B B A A B B, dummy;
     # A (inp) drains xn at contacts 2 and 6, B (inn) drains xp at 4 and 8
-    strongarm::mos sg13_lv_nmos $x0 $ypair 2 0.25 10 topc 0 botc 0
+    lib::mos sg13_lv_nmos $x0 $ypair 2 0.25 10 topc 0 botc 0
     for {set k 0} {$k <= 10} {incr k} {
         set c($k) [expr {$x0 + ($k - 5) * 0.63}]
     }
@@ -109,43 +73,43 @@ proc draw_strongarm {} {
     set yinp [expr {$ypair + 1.22}]
     set yinn [expr {$ypair - 1.22}]
     foreach k {1 2 5 6 9} {
-        strongarm::gatecont $f($k) $yinp
+        lib::gatecont $f($k) $yinp 0.08
     }
     foreach k {0 3 4 7 8} {
-        strongarm::gatecont $f($k) $yinn
+        lib::gatecont $f($k) $yinn 0.08
     }
-    strongarm::rect m1 0 [expr {$yinp - 0.08}] [expr {$f(6) + 0.13}] [expr {$yinp + 0.08}]
-    strongarm::rect m1 [expr {$f(3) - 0.13}] [expr {$yinn - 0.08}] $width [expr {$yinn + 0.08}]
+    lib::rect m1 0 [expr {$yinp - 0.08}] [expr {$f(6) + 0.13}] [expr {$yinp + 0.08}]
+    lib::rect m1 [expr {$f(3) - 0.13}] [expr {$yinn - 0.08}] $width [expr {$yinn + 0.08}]
 
     # dummies: gate, source and drain all on tail, which LVS drops; a dummy
     # gate on any other net would be an extra device
-    strongarm::rect m1 [expr {$c(0) - 0.13}] [expr {$yinn - 0.08}] [expr {$c(1) + 0.13}] [expr {$ypair - 0.9}]
-    strongarm::rect m1 [expr {$c(9) - 0.13}] [expr {$ypair + 0.9}] [expr {$c(10) + 0.13}] [expr {$yinp + 0.08}]
+    lib::rect m1 [expr {$c(0) - 0.13}] [expr {$yinn - 0.08}] [expr {$c(1) + 0.13}] [expr {$ypair - 0.9}]
+    lib::rect m1 [expr {$c(9) - 0.13}] [expr {$ypair + 0.9}] [expr {$c(10) + 0.13}] [expr {$yinp + 0.08}]
 
     # tail, xn and xp bars across the pair
     set ybar_tail [expr {$ypair - 0.785}]
     set ybar_xn [expr {$ypair + 0.25}]
     set ybar_xp [expr {$ypair + 0.785}]
     foreach k {0 1 3 5 7 9 10} {
-        strongarm::via1 $c($k) $ybar_tail
+        lib::cut $c($k) $ybar_tail
     }
-    strongarm::rect m2 [expr {$c(0) - 0.15}] [expr {$ybar_tail - 0.13}] [expr {$c(10) + 0.15}] [expr {$ybar_tail + 0.13}]
-    strongarm::rect m2 [expr {$x0 - 0.1}] [expr {$ytail - 0.15}] [expr {$x0 + 0.1}] $ybar_tail
-    strongarm::via1 $c(2) $ybar_xn
-    strongarm::via1 $c(6) $ybar_xn
-    strongarm::via1 $c(4) $ybar_xp
-    strongarm::via1 $c(8) $ybar_xp
+    lib::rect m2 [expr {$c(0) - 0.15}] [expr {$ybar_tail - 0.13}] [expr {$c(10) + 0.15}] [expr {$ybar_tail + 0.13}]
+    lib::rect m2 [expr {$x0 - 0.1}] [expr {$ytail - 0.15}] [expr {$x0 + 0.1}] $ybar_tail
+    lib::cut $c(2) $ybar_xn
+    lib::cut $c(6) $ybar_xn
+    lib::cut $c(4) $ybar_xp
+    lib::cut $c(8) $ybar_xp
     set xside [expr {$x0 - 2.47}]
-    strongarm::rect m2 [expr {$xside - 0.1}] [expr {$ybar_xn - 0.13}] [expr {$c(6) + 0.15}] [expr {$ybar_xn + 0.13}]
-    strongarm::rect m2 [expr {$c(4) - 0.15}] [expr {$ybar_xp - 0.13}] [expr {2 * $x0 - $xside + 0.1}] [expr {$ybar_xp + 0.13}]
+    lib::rect m2 [expr {$xside - 0.1}] [expr {$ybar_xn - 0.13}] [expr {$c(6) + 0.15}] [expr {$ybar_xn + 0.13}]
+    lib::rect m2 [expr {$c(4) - 0.15}] [expr {$ybar_xp - 0.13}] [expr {2 * $x0 - $xside + 0.1}] [expr {$ybar_xp + 0.13}]
 
     # xn and xp risers to the reset devices, both from the xn bar's height so
     # that they couple alike; jogs across to the cross-coupled NMOS
     set yjog [expr {$ypair + 1.69}]
     set xinner [expr {$x0 - 0.26}]
     set ypm9 [expr {$pbot + 0.4}]
-    strongarm::rect m2 [expr {$xside - 0.1}] [expr {$ybar_xn - 0.13}] [expr {$xside + 0.1}] [expr {$ypm9 + 0.15}]
-    strongarm::rect m2 [expr {2 * $x0 - $xside - 0.1}] [expr {$ybar_xn - 0.13}] [expr {2 * $x0 - $xside + 0.1}] [expr {$ypm9 + 0.15}]
+    lib::rect m2 [expr {$xside - 0.1}] [expr {$ybar_xn - 0.13}] [expr {$xside + 0.1}] [expr {$ypm9 + 0.15}]
+    lib::rect m2 [expr {2 * $x0 - $xside - 0.1}] [expr {$ybar_xn - 0.13}] [expr {2 * $x0 - $xside + 0.1}] [expr {$ypm9 + 0.15}]
     strongarm::both m2 [expr {$xside - 0.1}] [expr {$yjog - 0.13}] [expr {$xinner + 0.1}] [expr {$yjog + 0.13}]
     strongarm::both m2 [expr {$xinner - 0.1}] [expr {$yjog - 0.13}] [expr {$xinner + 0.1}] [expr {$yn3 + 0.15}]
     strongarm::both_via1 $xinner $yn3
@@ -180,10 +144,10 @@ proc draw_strongarm {} {
     strongarm::both m1 [expr {$x0 - 0.73}] [expr {$yg3 - 0.08}] [expr {$x0 - 0.25}] [expr {$yg5 + 0.08}]
     set youtp [expr {$n3top + 0.3}]
     set youtn [expr {$n3top + 0.77}]
-    strongarm::via1 [expr {$x0 - 0.4}] $youtp
-    strongarm::rect m2 [expr {$x0 - 0.55}] [expr {$youtp - 0.13}] [expr {2 * $x0 - $xout + 0.1}] [expr {$youtp + 0.13}]
-    strongarm::via1 [expr {$x0 + 0.4}] $youtn
-    strongarm::rect m2 [expr {$xout - 0.1}] [expr {$youtn - 0.13}] [expr {$x0 + 0.55}] [expr {$youtn + 0.13}]
+    lib::cut [expr {$x0 - 0.4}] $youtp
+    lib::rect m2 [expr {$x0 - 0.55}] [expr {$youtp - 0.13}] [expr {2 * $x0 - $xout + 0.1}] [expr {$youtp + 0.13}]
+    lib::cut [expr {$x0 + 0.4}] $youtn
+    lib::rect m2 [expr {$xout - 0.1}] [expr {$youtn - 0.13}] [expr {$x0 + 0.55}] [expr {$youtn + 0.13}]
 
     # clk: from under the tail device up both sides to the reset gates
     strongarm::both m1 0 [expr {$yg5 - 0.08}] [expr {$xg7 + 0.13}] [expr {$yg5 + 0.08}]
@@ -194,22 +158,22 @@ proc draw_strongarm {} {
     }
 
     # rails and taps
-    strongarm::rect m1 0 0 $width 0.5
-    strongarm::rect psd 0.3 0.05 [expr {$width - 0.3}] 0.35
-    strongarm::rect psc 0.37 0.12 [expr {$width - 0.37}] 0.28
-    strongarm::rect nwell 0 [expr {$n3top + 0.5}] $width $top
-    strongarm::rect m1 0 [expr {$top - 0.5}] $width $top
-    strongarm::rect nsd 0.4 [expr {$top - 0.54}] [expr {$width - 0.4}] [expr {$top - 0.24}]
-    strongarm::rect nsc 0.47 [expr {$top - 0.47}] [expr {$width - 0.47}] [expr {$top - 0.31}]
+    lib::rect m1 0 0 $width 0.5
+    lib::rect psd 0.3 0.05 [expr {$width - 0.3}] 0.35
+    lib::rect psc 0.37 0.12 [expr {$width - 0.37}] 0.28
+    lib::rect nwell 0 [expr {$n3top + 0.5}] $width $top
+    lib::rect m1 0 [expr {$top - 0.5}] $width $top
+    lib::rect nsd 0.4 [expr {$top - 0.54}] [expr {$width - 0.4}] [expr {$top - 0.24}]
+    lib::rect nsc 0.47 [expr {$top - 0.47}] [expr {$width - 0.47}] [expr {$top - 0.31}]
 
     # ports
-    strongarm::pin inp m1 0 [expr {$yinp - 0.08}] 0.3 [expr {$yinp + 0.08}]
-    strongarm::pin inn m1 [expr {$width - 0.3}] [expr {$yinn - 0.08}] $width [expr {$yinn + 0.08}]
-    strongarm::pin clk m2 0.15 [expr {$yclk + 0.15}] 0.35 [expr {$ytail}]
-    strongarm::pin outp m2 [expr {2 * $x0 - $xout - 0.1}] [expr {$youtn + 0.13}] [expr {2 * $x0 - $xout + 0.1}] [expr {$ypm5 - 0.15}]
-    strongarm::pin outn m2 [expr {$xout - 0.1}] [expr {$youtn + 0.13}] [expr {$xout + 0.1}] [expr {$ypm5 - 0.15}]
-    strongarm::pin vdd m1 0 [expr {$top - 0.5}] $width $top
-    strongarm::pin vss m1 0 0 $width 0.5
+    lib::label_port inp m1 0 [expr {$yinp - 0.08}] 0.3 [expr {$yinp + 0.08}]
+    lib::label_port inn m1 [expr {$width - 0.3}] [expr {$yinn - 0.08}] $width [expr {$yinn + 0.08}]
+    lib::label_port clk m2 0.15 [expr {$yclk + 0.15}] 0.35 [expr {$ytail}]
+    lib::label_port outp m2 [expr {2 * $x0 - $xout - 0.1}] [expr {$youtn + 0.13}] [expr {2 * $x0 - $xout + 0.1}] [expr {$ypm5 - 0.15}]
+    lib::label_port outn m2 [expr {$xout - 0.1}] [expr {$youtn + 0.13}] [expr {$xout + 0.1}] [expr {$ypm5 - 0.15}]
+    lib::label_port vdd m1 0 [expr {$top - 0.5}] $width $top
+    lib::label_port vss m1 0 0 $width 0.5
 
     select clear
     save strongarm
