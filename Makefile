@@ -7,6 +7,8 @@
 #   make budget-dev        latch offset, clkgen timing, bootstrap level, ladder settling
 #   make offset-open       preamp and latch offset without auto-zero, 30 seeds a corner
 #   make kickback          VIN, C+ plate and tap 8 error at the sampling instant
+#   make budget            ladder mismatch, kickback, sampling instant, noise, start-up
+#   make crossings         the short benches at the crossing corners, slice at taps 1, 8, 15
 SHELL    := /bin/bash
 export PDK := ihp-sg13g2
 ifndef PDK_ROOT
@@ -182,3 +184,103 @@ offset-open: netlists
 
 kickback: netlists
 	$(call budget-run,kickback,vin_mv plate_mv tap_mv)
+
+# The budget lines: ladder mismatch, kickback, sampling instant, noise and start-up.
+.PHONY: budget ladder skew noise startup
+budget: ladder kickback skew noise startup
+
+# Ladder mismatch: LADDER_SAMPLES seeds a corner of the DC ladder. Mean and sigma of each
+# tap's error come from the samples' run logs; the worst tap's 3 sigma and abs(mean) +
+# 3 sigma are the budget's figures. A tap with fewer samples than asked fails the target.
+LADDER_SAMPLES ?= 100
+ladder: netlists
+	@mkdir -p build/budget
+	@status=0; for c in $(BUDGET_CORNERS); do \
+	  out=build/budget/ladder_$$c; \
+	  signoff sim signoff/flash.toml ladder --corner $$c --samples $(LADDER_SAMPLES) -j $(BUDGET_JOBS) --out $$out > $$out.log 2>&1; \
+	  awk -v corner=$$c -v out=$$out -v want=$(LADDER_SAMPLES) \
+	    '$$1 ~ /^tap_mv_[0-9]+$$/ && $$2 == "=" && !((FILENAME, $$1) in seen) {seen[FILENAME, $$1] = 1; \
+	      k = substr($$1, 8) + 0; n[k]++; s[k] += $$3; ss[k] += $$3*$$3} \
+	    END {short = 0; w3 = 0; wt = 0; for (k = 1; k <= 15; k++) { if (n[k] < want) short = 1; \
+	        m = n[k] ? s[k]/n[k] : 0; v = n[k] > 1 ? (ss[k] - n[k]*m*m)/(n[k] - 1) : 0; if (v < 0) v = 0; \
+	        t = 3*sqrt(v); if (t > w3) {w3 = t; k3 = k}; if (abs(m) + t > wt) {wt = abs(m) + t; kt = k; mt = m; st = sqrt(v)} } \
+	      printf "ladder %s: %d samples, worst 3 sigma %.3f mV at tap %d; worst abs(mean) + 3 sigma %.3f mV at tap %d (mean %.3f, sigma %.3f) (%s)%s\n", \
+	        corner, n[8], w3, k3, wt, kt, mt, st, out, short ? ": FAIL, samples missing" : ""; exit short} \
+	    function abs(x) {return x < 0 ? -x : x}' \
+	    /dev/null $$(find $$out/spec/ladder -path "*/$${c}_sample_*/run.log" 2>/dev/null) || status=1; \
+	done; exit $$status
+
+# sampling instant at ss_cold alone, as the budget states it
+skew: BUDGET_CORNERS := ss_cold
+skew: netlists
+	$(call budget-run,skew,between_ps over_vin_ps at_tap_ps tau_min_ps tau_max_ps tau_plate_min_ps tau_plate_max_ps)
+
+# rppd must make noise: its density within 10% of 4kTR at every corner
+noise: netlists
+	$(call budget-run,noise,noise_mv v_pre_uv vin_pre_uv ktc_uv alpha gain rppd_noise_ratio)
+	@for c in $(BUDGET_CORNERS); do \
+	  awk -v c=$$c '$$1 == "rppd_noise_ratio" && $$2 == "=" {r = $$3} \
+	    END {ok = (r > 0.9 && r < 1.1); printf "noise %s: rppd noise against 4kTR %s%s\n", c, r, ok ? "" : ": FAIL, rppd noiseless or wrong"; exit !ok}' \
+	    build/budget/noise_$$c/spec/noise/$$c/run.log || exit 1; done
+
+# Start-up runs all corners in one signoff sim, BUDGET_JOBS at a time.
+startup: netlists cosim
+	@mkdir -p build/budget
+	@out=build/budget/startup; status=0; \
+	signoff sim signoff/flash.toml startup --corner $(call commas,$(BUDGET_CORNERS)) -j $(BUDGET_JOBS) --out $$out > $$out.log 2>&1 || status=1; \
+	for c in $(BUDGET_CORNERS); do log=$$out/spec/startup/$$c/run.log; \
+	  for f in startup_cycles first_right codes_right; do \
+	    v=$$(awk -v f=$$f '$$1 == f && $$2 == "=" {v = $$3} END {print v}' $$log 2>/dev/null); \
+	    if [ -n "$$v" ]; then echo "startup $$c: $$f = $$v ($$out)"; \
+	    else echo "startup $$c: $$f not printed, see $$out.log: FAIL"; status=1; fi; \
+	  done; \
+	done; exit $$status
+
+# ---- crossings outside CI (signoff/crossings/crossings.toml: its own corners, no rows) ----
+# The blocks' shortest benches once at each crossing corner; then the slice's overdrive
+# and offset with the slice under test at taps 1, 8 and 15, at the crossing and locked
+# corners, in one signoff sim so that all taps see the same netlists. Every figure that
+# CROSS_FIGURES names for a bench must be in each of its run logs.
+CROSS_CONFIG  := signoff/crossings/crossings.toml
+CROSS_CORNERS := ss_hot_bcs ff_hot_low ff_cold sf_low fs_low ff_hot_wcs ss_cold_bcs
+CROSS_LOCKED  := tt ss_cold ff_hot
+CROSS_BLOCKS  := az_op az_loop clkgen_timing bootstrap_level ladder_settling
+CROSS_SLICE   := overdrive offset
+CROSS_TAPS    := 1 8 15
+CROSS_JOBS ?= 3
+empty :=
+space := $(empty) $(empty)
+comma := ,
+rparen := )
+commas = $(subst $(space),$(comma),$(strip $(1)))
+
+# figures that each crossing bench must print
+CROSS_FIGURES_az_op           := gain tail_margin_mv alpha settle_mv latch_cm_v
+CROSS_FIGURES_az_loop         := pm_deg loop_gain_dc fc_mhz
+CROSS_FIGURES_overdrive       := wrong_decisions od_pos_mv od_neg_mv
+CROSS_FIGURES_offset          := residual_mv bracket_mv unresolved late
+CROSS_FIGURES_clkgen_timing   := aze_lead_ps gap_ps cmp_to_lat_ps lat_width_ps
+CROSS_FIGURES_bootstrap_level := boot_vgs_min_mv boot_vgs_max_mv switch_gate_stress_mv
+CROSS_FIGURES_ladder_settling := tap8_err_mv
+
+.PHONY: crossings
+crossings: netlists
+	@mkdir -p build/crossings
+	@status=0; \
+	signoff sim $(CROSS_CONFIG) $(CROSS_BLOCKS) --corner $(call commas,$(CROSS_CORNERS)) \
+	  -j $(CROSS_JOBS) --out build/crossings/blocks > build/crossings/blocks.log 2>&1 || status=1; \
+	signoff sim $(CROSS_CONFIG) $(CROSS_SLICE) --corner $(call commas,$(CROSS_CORNERS) $(CROSS_LOCKED)) \
+	  --at tap=$(call commas,$(CROSS_TAPS)) -j $(CROSS_JOBS) --out build/crossings/slice > build/crossings/slice.log 2>&1 || status=1; \
+	for b in $(CROSS_BLOCKS) $(CROSS_SLICE); do \
+	  case $$b in $(foreach b,$(CROSS_BLOCKS) $(CROSS_SLICE),$(b)$(rparen) figures="$(CROSS_FIGURES_$(b))";;) esac; \
+	  logs=$$(ls build/crossings/blocks/spec/$$b/*/run.log build/crossings/slice/spec/$$b/*/run.log 2>/dev/null); \
+	  expect=$(words $(CROSS_CORNERS)); \
+	  case $$b in $(subst $(space),|,$(CROSS_SLICE))) expect=$(words $(foreach t,$(CROSS_TAPS),$(CROSS_CORNERS) $(CROSS_LOCKED)));; esac; \
+	  [ $$(echo $$logs | wc -w) -eq $$expect ] || { echo "$$b: $$(echo $$logs | wc -w) run logs of $$expect: FAIL"; status=1; }; \
+	  for log in $$logs; do \
+	    c=$$(basename $$(dirname $$log)); \
+	    awk -v b=$$b -v c=$$c -v figs="$$figures" -v file=$$log 'BEGIN {n = split(figs, f, " ")} $$2 == "=" {v[$$1] = $$3} \
+	      END {line = b " " c ":"; for (i = 1; i <= n; i++) {if (!(f[i] in v)) {print line " " f[i] " not printed, see " file ": FAIL"; exit 1} \
+	        line = line (i > 1 ? "," : "") " " f[i] " = " v[f[i]]}; print line}' $$log || status=1; \
+	  done; \
+	done; exit $$status

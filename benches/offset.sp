@@ -1,11 +1,15 @@
-* offset: threshold of the tap 8 slice after auto-zero, searched within one transient
+* offset: threshold of the slice at tap {tap} after auto-zero, searched within one
+* transient (8 unless a run moves it: xs8 and q at tap 8, the load slice xd{tap} and
+* qd{tap} elsewhere; a run's own tap parameter overrides this one)
 * trap with a 10 ps step cap: on five tt seeds its mean residual is 0.09 mV from gear at
 * reltol 1e-4 in 0.6 of its time; a 20 ps cap read 0.36 mV low
+.param tap = 8
 .options method=trap reltol=1e-3
 .csparam vhalf = {vdd/2}
 .csparam vlow = {0.1*vdd}
 .csparam vddc = {vdd}
-.csparam vtapc = {vrefn + 8*(vrefp - vrefn)/16}
+.csparam vtapc = {vrefn + tap*(vrefp - vrefn)/16}
+.csparam tapc = {tap}
 .csparam tper = {1/fclk}
 .include $ROOT/benches/lib/slice_tb.inc
 
@@ -13,11 +17,31 @@
 Vvin vins 0 PWL(0 {vrefp} 1n {vrefp})
 Rvin vins vin 50
 
-.save v(vins) v(t8) v(az) v(aze) v(lat) v(q) v(xs8.inp) v(xs8.inn) v(xs8.outp) v(xs8.outn)
-+ v(xs8.sa_p) v(xs8.sa_n)
-
 .control
 set num_threads=1
+
+* slice under test
+if (tapc lt 1) + (tapc gt 15) + (tapc ne floor(tapc)) gt 0
+  echo "offset: failed, tap $&tapc is not one of 1 to 15"
+  quit 1
+end
+if tapc eq 8
+  set dut = xs8
+  set qout = q
+else
+  set dut = xd$&tapc
+  set qout = qd$&tapc
+end
+set tapnode = t$&tapc
+set inp = $dut[0].inp
+set inn = $dut[0].inn
+set outp = $dut[0].outp
+set outn = $dut[0].outn
+set sa_p = $dut[0].sa_p
+set sa_n = $dut[0].sa_n
+echo "offset: slice $dut output $qout tap node $tapnode"
+save v(vins) v($tapnode) v(az) v(aze) v(lat) v($qout) v($inp) v($inn) v($outp) v($outn)
+save v($sa_p) v($sa_n)
 
 * search settings
 let cycles = 10
@@ -119,7 +143,7 @@ while k le cycles
   * its switch charge.
   let traw = tsamp - 0.2n
   let vsrc = -9
-  let vt8 = -9
+  let vtk = -9
   let vop = -9
   let von = -9
   let vsp = -9
@@ -127,14 +151,14 @@ while k le cycles
   let vinp = -9
   let vinn = -9
   meas tran vsrc find v(vins) at=$&tsamp
-  meas tran vt8 find v(t8) at=$&tsamp
-  meas tran vop find v(xs8.outp) at=$&tlr
-  meas tran von find v(xs8.outn) at=$&tlr
-  meas tran vsp find v(xs8.sa_p) at=$&tlf
-  meas tran vsn find v(xs8.sa_n) at=$&tlf
-  meas tran vinp find v(xs8.inp) at=$&traw
-  meas tran vinn find v(xs8.inn) at=$&traw
-  let measured = (vsrc gt -1)*(vt8 gt -1)*(vop gt -1)*(von gt -1)*(vsp gt -1)*(vsn gt -1)
+  meas tran vtk find v($tapnode) at=$&tsamp
+  meas tran vop find v($outp) at=$&tlr
+  meas tran von find v($outn) at=$&tlr
+  meas tran vsp find v($sa_p) at=$&tlf
+  meas tran vsn find v($sa_n) at=$&tlf
+  meas tran vinp find v($inp) at=$&traw
+  meas tran vinn find v($inn) at=$&traw
+  let measured = (vsrc gt -1)*(vtk gt -1)*(vop gt -1)*(von gt -1)*(vsp gt -1)*(vsn gt -1)
   if measured*(vinp gt -1)*(vinn gt -1) eq 0
     echo "offset: failed, a level in cycle $&k was not measured"
     quit 1
@@ -151,15 +175,15 @@ while k le cycles
   if vsn lt vsp
     let dk[ki] = 1
     if vsn lt vlow
-      meas tran tres when v(xs8.sa_n)=$&vlow fall=1 from=$&tlr
+      meas tran tres when v($sa_n)=$&vlow fall=1 from=$&tlr
     end
   else
     let dk[ki] = 0
     if vsp lt vlow
-      meas tran tres when v(xs8.sa_p)=$&vlow fall=1 from=$&tlr
+      meas tran tres when v($sa_p)=$&vlow fall=1 from=$&tlr
     end
   end
-  let qnow = v(q)[length(time) - 1]
+  let qnow = v($qout)[length(time) - 1]
   let resolved = (tres gt tlr) * (abs(qnow - dk[ki]*vddc) lt vlow)
   let clean = abs(vsn - vsp) gt vlow
   let cleank[ki] = clean
@@ -173,10 +197,10 @@ while k le cycles
     quit 1
   end
 
-  * Input is VIN's source less v(t8) at this cycle's sampling instant. The two
+  * Input is VIN's source less the tap at this cycle's sampling instant. The two
   * cycles after the full-scale one stay out of the bracket: they carry its memory
-  * (t8 about 7 mV low at the next sampling instant at tt).
-  let od = vsrc - vt8
+  * (tap 8 about 7 mV low at the next sampling instant at tt).
+  let od = vsrc - vtk
   let odk[ki] = od
   let dpre = vop - von
   let qk = dk[ki]
@@ -267,7 +291,7 @@ while k le cycles
     if extended gt 0
       let gap = 2*gap
     end
-    let vnext = vt8 + 0.5*(slo + shi)
+    let vnext = vtk + 0.5*(slo + shi)
   end
   if k lt cycles
     let vnow = vsrc
@@ -287,7 +311,7 @@ while k lt cycles
       let tq = tend
     end
     let qv = -9
-    meas tran qv find v(q) at=$&tq
+    meas tran qv find v($qout) at=$&tq
     if abs(qv - dk[k]*vddc) gt vlow
       echo "offset: failed, q does not hold the decision of cycle $&k"
       quit 1
@@ -323,6 +347,8 @@ end
 let bracket_mv = 1000*(hi - lo)
 let residual_mv = 500*(lo + hi)
 let raw_mv = 1000*(vinp - vinn)
+let tap = tapc
+print tap
 print residual_mv
 print raw_mv
 print bracket_mv

@@ -29,7 +29,7 @@ Architecture (R1 to R14)
        az level on PMOS overdrive; tap switches sized at tap 8 at ss_cold.
      - ``offset`` and ``overdrive`` at tap 8 in CI; taps 1 and 15 at ss_cold
        and ``skew`` come with the crossings.
-     - cells in place; the tap switches at tap 8 are near threshold at ss_cold and restore C+ and C- unevenly before lat, which spreads the residual offset there (R16, doc/failures.md item 22)
+     - cells in place; the tap switches at tap 8 are near threshold at ss_cold and restore C+ and C- unevenly before lat, which spreads the residual offset there (R16, Design failures, item 22)
    * - R2
      - Gain 6 and tail headroom at ss_cold cannot both hold with a plain
        resistive load.
@@ -50,7 +50,7 @@ Architecture (R1 to R14)
      - budget
      - Offsets referred through alpha A; alpha printed.
      - ``az_op`` prints alpha and gain_vin
-     - open: alpha reads 0.54 (tt), 0.46 (ss_cold), 0.54 (ff_hot), far under the 0.85 aim; with the preamp still settling at lat it leaves about 3 mV at lat per mV of input at ss_cold, and the latch's offset dominates the residual there (doc/failures.md item 22)
+     - open: alpha reads 0.54 (tt), 0.46 (ss_cold), 0.54 (ff_hot), far under the 0.85 aim; with the preamp still settling at lat it leaves about 3 mV at lat per mV of input at ss_cold, and the latch's offset dominates the residual there (Design failures, item 22)
    * - R5
      - Kickback budgeted at the latch instant, where it cancels; the error is
        the tap and VIN left over at the next aze edge.
@@ -71,7 +71,7 @@ Architecture (R1 to R14)
      - The fixture takes clkgen, bootstrap and biastree loaded by the 14 other
        slices, each a full slice on its own ladder segment as in flash4 (the
        reduced load slices of the first cut drew three times a slice's current
-       from VIN; doc/failures.md item 17).
+       from VIN; Design failures, item 17).
      - benches/lib/slice_tb.inc in ``offset``, ``overdrive``, ``az_op``
      - done
    * - R8
@@ -118,7 +118,7 @@ Architecture (R1 to R14)
      - CI time did not close.
      - CI
      - Budgets by count; per-bench times recorded.
-     - doc/ci-times.md
+     - CI times
      - see R17
 
 First transistor cut (R15 to R25)
@@ -151,7 +151,7 @@ First transistor cut (R15 to R25)
        1.25u dummy on C-'s bottom plate, gate on vgate. The memory of a full-scale
        cycle (the preamp's common mode settling through RL in az, about 2 ns at
        ss_cold) is mended by common-mode feedback through the tail: 100 fF from the
-       tail to M3's gate, 106 kOhm from the bias (doc/failures.md items 19 to 21).
+       tail to M3's gate, 106 kOhm from the bias (Design failures, items 19 to 21).
      - no-mismatch ``offset`` at three corners; ``overdrive`` at three corners;
        ``az_op`` settle_mv; ``make kickback``
      - partly done: overdrive met at every corner (no wrong decision); no-mismatch residual -1.40 mV (tt), -0.08 mV with a 1.6 mV bracket (ss_cold), -1.54 mV (ff_hot), outside the +/-1 mV aim at tt and ff_hot after three attempts (item 21); settle_mv -1.48, -3.67, -2.17 mV, over the 1 mV aim (signoff sim at b3c8237 and 297175a); open
@@ -161,8 +161,8 @@ First transistor cut (R15 to R25)
      - CI
      - One transient a sample with the search inside it (stop, alter, resume),
        ten cycles; trap with reltol 1e-3 chosen per bench.
-     - doc/ci-times.md; the five-seed comparison against gear and reltol 1e-4
-     - done: whole CI time in doc/ci-times.md; the five-seed comparison against gear and reltol 1e-4 is repeated on the repaired slice there
+     - CI times; the five-seed comparison against gear and reltol 1e-4
+     - done: whole CI time in CI times; the five-seed comparison against gear and reltol 1e-4 is repeated on the repaired slice there
    * - R18
      - ss_cold staircase and every mismatch sample stopped at the operating
        point.
@@ -170,7 +170,7 @@ First transistor cut (R15 to R25)
      - .ic on each SR latch (q = 0) in ``slice``; in the fixture, each preamp's
        gates with inp 40 mV above inn, the side q = 0 stands for. Pinning the
        StrongARM outputs as well broke flash4's operating point at ss_cold
-       (doc/failures.md items 10 and 23).
+       (Design failures, items 10 and 23).
      - every run log shows "gmin stepping completed" before the transient
      - done at tt, ss_cold, ff_hot
    * - R19
@@ -185,7 +185,7 @@ First transistor cut (R15 to R25)
      - row not measured
      - Edges counted from the sampling instants; effective overdrive printed.
      - ``overdrive`` at three corners
-     - done: every figure prints at three corners; the VIN steps now fall in cmp at every corner after three warm-up conversions (doc/failures.md item 18)
+     - done: every figure prints at three corners; the VIN steps now fall in cmp at every corner after three warm-up conversions (Design failures, item 18)
    * - R21
      - ``az_op`` lost its measures to ``destroy all``; replica gate at 0.5 V;
        a 95 % knee read a saturated tail as -120 mV of margin.
@@ -218,7 +218,7 @@ First transistor cut (R15 to R25)
        are deleted.
      - ``make budget-dev``: ``latch-offset`` (30 seeds a corner),
        ``clkgen-timing``, ``bootstrap-level``, ``ladder-settling``
-     - done; figures in doc/error-budget.md
+     - done; figures in Error budget
    * - R25
      - raw_mv was read inside the aze edge's injection.
      - datasheet figure
@@ -226,7 +226,7 @@ First transistor cut (R15 to R25)
      - ``offset`` prints raw_mv; ``make offset-open`` measures the preamp-plus-latch
        offset without auto-zero on seeds 1 to 30 (drawn on its own netlist's
        devices)
-     - done: figures in doc/error-budget.md
+     - done: figures in Error budget
    * - R26
      - The 1.25u dummy on C-'s bottom plate (R16) has its gate on vgate, VIN plus
        about 0.92 VDD in az, while its channel sits at the tap: its oxide sees

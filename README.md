@@ -59,10 +59,10 @@ Every open row, with its reason, is in `signoff/pending`. The residual offset is
 ss_cold and ff_hot: at lat the preamplifier has only about three times the input
 (alpha is about 0.5 and the preamp is still settling), so the latch's own offset and the
 uneven restoring of C+ and C- by the mid-rail tap switches at ss_cold spread the
-threshold (doc/failures.md, item 22; doc/design_review.rst, R4 and R16).
+threshold (Design failures, item 22; Design review, R4 and R16).
 
 Budget benches outside CI (`make budget-dev`, `make offset-open`, `make kickback`) run
-through `signoff sim`; their figures are in `doc/error-budget.md`.
+through `signoff sim`; their figures are in the Error budget (`doc/`).
 
 ## Set up and run
 

@@ -82,7 +82,7 @@ Each design failure met, its cause and its fix (or its state where the fix is st
     +13 mV at ss_cold), after a full-scale cycle VIN and tap 8 are still 1.5 to 4 mV off at the next sampling
     instant at tt and VIN 35 mV off at ss_cold (overdrive in CI), and the xn dummy's gate oxide sees up to
     VIN - tap + VDD, about 1.6 V at tap 1 with VIN at the top of the range (a reliability
-    finding, R26 in doc/design_review.rst).
+    finding, R26 in Design review).
 17. **The fixture's reduced load slices were not the converter (found in the second round).**
     The 14 load slices of the slice fixture closed both top plates onto one
     diode-connected replica node, whose level drifted about 50 mV in each az. At the
