@@ -3,7 +3,8 @@ Design review
 
 hadal-flash went through two review rounds. The first read the architecture before
 any transistor was drawn (R1 to R14). The second read the first transistor cut of
-the whole converter and the waveforms of runs made for it (R15 to R25). Each finding
+the whole converter and the waveforms of runs made for it (R15 to R25). R26 to R28
+were found in later work, R27 and R28 on the first drawn slice. Each finding
 below has its failing case, its severity, the fix or the reason for none, the test
 or run that covers it, and its state. Figures name the run that made them; all are
 schematic figures unless marked otherwise.
@@ -29,7 +30,7 @@ Architecture (R1 to R14)
        az level on PMOS overdrive; tap switches sized at tap 8 at ss_cold.
      - ``offset`` and ``overdrive`` at tap 8 in CI; taps 1 and 15 at ss_cold
        and ``skew`` come with the crossings.
-     - cells in place; the tap switches at tap 8 are near threshold at ss_cold and restore C+ and C- unevenly before lat, which spreads the residual offset there (R16, Design failures, item 22)
+     - open: the tap switches at tap 8 are near threshold at ss_cold and restore C+ and C- unevenly before lat, which spreads the residual offset there (R16, Design failures, item 22); at tap 1 the -4 mV decision after VREFP is wrong at ss_cold and four crossings, at tap 15 the +4 mV decision is unfinished at ss_cold (``make crossings``; row overdrive_ends, pending)
    * - R2
      - Gain 6 and tail headroom at ss_cold cannot both hold with a plain
        resistive load.
@@ -43,8 +44,8 @@ Architecture (R1 to R14)
        covers.
      - binding row
      - Gain sized there; the point is a crossing.
-     - ``make crossings`` (later work)
-     - open, later work
+     - ``make crossings`` (ss_hot_bcs); row preamp_gain_low_supply (ff_hot at 1.14 V)
+     - open: gain at lat 5.58 at ss 1.14 V 105 C bcs and 5.98 at ff 1.14 V 105 C bcs, against 6 (open-loop 7.2; the preamp still settles at lat), schematic, ``make crossings`` on e3c88be
    * - R4
      - Offset referral left out the input divider alpha = C/(C + C_par).
      - budget
@@ -63,8 +64,8 @@ Architecture (R1 to R14)
      - Sampling-instant budget counted aze edges only.
      - budget
      - aze skew plus VIN-to-charge delay spread, 10 ps and 20 ps.
-     - ``skew`` (later work)
-     - open, later work
+     - ``make skew`` (flash4, ss_cold, fast ramps through five levels)
+     - open: VIN-to-held-charge delay 271 to 312 ps; spread 32.7 ps between slices (budget 10 ps), 20.0 ps over VIN (budget 20 ps), schematic
    * - R7
      - Slice benches fed phases from bench sources.
      - fixture
@@ -99,8 +100,8 @@ Architecture (R1 to R14)
      - The aze lead over az shrinks at sf and fs.
      - binding row
      - A positive lead at every slice and corner.
-     - flash4 at ff_hot, sf and fs (crossings, later work)
-     - lead 0.11 ns at tt (staircase waveform); crossings open
+     - ``clkgen_timing`` at every crossing (``make crossings``)
+     - met: the aze lead is 96 to 145 ps over the seven crossings and the three corners, gaps at least 162 ps (schematic, the fixture's clkgen; the slices' own lead at slices 1 and 15 was not read)
    * - R12
      - An .ac az_op linearises around floating gates; Vdsat is not readable
        from an extraction.
@@ -240,3 +241,42 @@ First transistor cut (R15 to R25)
        its gate-to-bulk voltage reaches 1.89 to 1.98 V (VIN plus VDD against the
        grounded body), gate-to-channel about 1.15 V
      - open, with the VIN switch's gate-to-bulk stress added
+
+Drawn slice (R27, R28)
+----------------------
+
+Found on the first floorplan of the slice (layout/slice.tcl) and its extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 20 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - R27
+     - On the extraction the preamp's outputs carry 25 and 26 fF of wire (estimate
+       3 fF) and its gates 10.4 and 10.6 fF (estimate 2 fF): gain at lat 6.41 (tt) and
+       5.01 (ff_hot) against 6, alpha 0.36 at ss_cold, no-mismatch residual -6.6 mV at
+       tt, and the -4 mV decision after VREFP wrong at tt and ss_cold.
+     - binding row
+     - A second floorplan with the input capacitors over the preamp beside its
+       gates and shorter output runs; gain and speed margin in the preamp for the
+       drawn load (Design failures, item 24).
+     - ``signoff run signoff/slice.toml`` (overdrive_4mv on the extraction);
+       ``az_op`` on the extraction
+     - open; the converter's configuration simulates the schematic slice until the
+       extraction meets its rows
+   * - R28
+     - signoff's extraction gives a device whose source and drain share a net (the
+       C- dummy, the feedback switches' dummies, the tail dummies) the whole net's
+       junction area: XMsd 6.07 um2 against its own 0.43 um2.
+     - accuracy
+     - none in the project: it adds junction capacitance to xn, inp, inn and the
+       tails; an overdrive run at tt with each area set to the device's own gave the
+       same decisions and moved the held overdrive by 0.16 mV.
+     - the hand-edited rerun of the extracted overdrive deck at tt
+     - recorded; not the cause of R27

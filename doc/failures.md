@@ -157,3 +157,29 @@ Each design failure met, its cause and its fix (or its state where the fix is st
     started at 0.8 V, seed 11 at ss_cold failed gmin and source stepping: at t = 0 each
     StrongARM evaluates with equal inputs. Fix: the fixture starts inp 40 mV above inn,
     the side that the SR latch's q = 0 stands for; 0.78 V on both also converged there.
+24. **The drawn slice misses its rows on its extraction (first floorplan).** The first
+    floorplan of layout/slice.tcl is DRC clean and LVS matched, but on signoff's
+    extraction (capacitance only) the -4 mV decision after VREFP comes out 1 at tt and
+    ss_cold (`signoff run signoff/slice.toml`), and `az_op` on the extraction in the
+    converter's configuration reads gain 6.41 at tt and 5.01 at ff_hot (schematic 8.13
+    and 6.42), alpha 0.36 at ss_cold, settle_mv -5.9 mV at tt, and the no-mismatch
+    residual at tt is -6.6 mV (schematic -1.4). Cause: the wiring. outp and outn carry
+    25 and 26 fF (schematic estimate 3 fF; about 13 fF of each is inside the preamp,
+    whose 40 um load bars put outp at its left edge and outn at its right edge; the rest
+    is the slice's runs across the preamp, each output one 45 um run, and their 3.6 fF to
+    each other), inp and inn 10.4 and 10.6 fF (estimate 2 fF: 33 to 37 um from the
+    capacitors to the pins in the middle of the preamp's bottom edge), xp 9.0 and xn
+    14.3 fF. The gain is read at the start of lat, so a slower preamp reads lower; at
+    ff_hot the schematic had only 7% in hand. Not the cause: signoff's extraction gives a
+    device whose source and drain share a net the whole net's junction area (XMsd 6.07
+    against its own 0.43 um2, the feedback dummies 2.1 and 2.8 um2); an overdrive run at
+    tt with those areas set to each device's own gave the same wrong decision (held
+    overdrive at C+'s plate -2.11 against -2.27 mV). Schematic study at ff_hot (`az_op`,
+    the slice's wire estimates set to the extracted figures): loads as extracted, gain
+    5.10 (the extraction's 5.01); inputs at 4 fF and outputs at 19 fF (what a second
+    floorplan aims at), 5.46; with that, the tail current 1.3 times and the bleed 1.37 times (the load's
+    drop kept), 6.00 (tail margin 67 mV at ss_cold); 1.5 and 1.6 times, 6.19 (54 mV). The layout alone
+    cannot give the row its margin: the preamp needs more gain and speed for the drawn
+    load (more gm for its capacitance, or a longer compare phase at the fast corner).
+    Until then the converter's configuration simulates the schematic slice, and the
+    slice's row stands in signoff/pending.
