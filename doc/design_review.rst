@@ -4,7 +4,7 @@ Design review
 hadal-flash went through two review rounds. The first read the architecture before
 any transistor was drawn (R1 to R14). The second read the first transistor cut of
 the whole converter and the waveforms of runs made for it (R15 to R25). R26 to R28
-were found in later work, R27 and R28 on the first drawn slice. Each finding
+were found in later work, R27 to R29 on the first drawn slice. Each finding
 below has its failing case, its severity, the fix or the reason for none, the test
 or run that covers it, and its state. Figures name the run that made them; all are
 schematic figures unless marked otherwise.
@@ -242,8 +242,8 @@ First transistor cut (R15 to R25)
        grounded body), gate-to-channel about 1.15 V
      - open, with the VIN switch's gate-to-bulk stress added
 
-Drawn slice (R27, R28)
-----------------------
+Drawn slice (R27 to R29)
+------------------------
 
 Found on the first floorplan of the slice (layout/slice.tcl) and its extraction.
 
@@ -280,3 +280,12 @@ Found on the first floorplan of the slice (layout/slice.tcl) and its extraction.
        same decisions and moved the held overdrive by 0.16 mV.
      - the hand-edited rerun of the extracted overdrive deck at tt
      - recorded; not the cause of R27
+   * - R29
+     - ladder_seg's TopMetal1 lead to its tap runs to the slice's top edge, 0.8 um
+       from the next slice's MIM top plate when 15 slices stack into the column;
+       TopMetal1 spacing is 1.64 um. The slice's own DRC cannot see it.
+     - layout (column)
+     - none yet: lead the top plate out sideways, or stop the lead 0.82 um below
+       the edge with the via to Metal5 moved down.
+     - DRC of a stacked pair of slices (later work, with the column)
+     - open

@@ -183,3 +183,14 @@ Each design failure met, its cause and its fix (or its state where the fix is st
     load (more gm for its capacitance, or a longer compare phase at the fast corner).
     Until then the converter's configuration simulates the schematic slice, and the
     slice's row stands in signoff/pending.
+25. **Two crossings miss rows (kept as rows, pending).** `make crossings` (schematic)
+    read the preamp's gain at lat 5.98 at ff 1.14 V 105 C bcs (row
+    preamp_gain_low_supply) and 5.58 at ss 1.14 V 105 C bcs, and one wrong decision at
+    tap 1 and one unfinished at tap 15 at ss_cold (row overdrive_ends), with more at tap
+    1 at four other crossings. Attempt on the gain: the bias tree's tail current 1.3 times
+    and bleed 1.37 times (the load's drop kept), `signoff sim` at three corners: gain at
+    ff_hot 6.92 (from 6.42) and 8.66 at tt, tail margin 67 mV at ss_cold, overdrive right
+    at tap 8; but 5.90 at ff_hot with 1.14 V (the pair loses drain headroom with the
+    larger current) and the two decisions at the ends still wrong. Not kept. The
+    low-supply gain needs headroom that the resistive load with bleeds does not leave
+    (R2), which is the same margin that the drawn load takes (item 24).
