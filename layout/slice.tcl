@@ -1,6 +1,8 @@
 # 21.64 um tall, the ladder pitch, so that slices stack tap to tap into the
-# converter's column. Horizontal wiring on Metal3, vertical on Metal4; Metal5
-# and TopMetal1 belong to the MIMs.
+# converter's column. Horizontal wiring mostly on Metal3, vertical on Metal4;
+# Metal5 and TopMetal1 belong to the MIMs. C+ and C- sit over the
+# preamplifier's input pair and the feedback switches beside its input pins,
+# so that inp and inn have no wiring of their own outside the preamplifier.
 
 set layout_dir [file dirname [file normalize [info script]]]
 source [file join $layout_dir lib.tcl]
@@ -19,9 +21,13 @@ proc draw_slice {} {
     units microns
 
     set top 21.64
-    set x_preamp 39.2
-    set x_arm [expr {$x_preamp + 44.6}]
-    set x_latch [expr {$x_arm + 9.8}]
+    set x_preamp 21.6
+    set axis [expr {$x_preamp + 21.3}]
+    set x_fn [expr {$axis - 8.0}]
+    set x_fp [expr {$axis + 5.3}]
+    set y_fb 6.3
+    set x_arm [expr {$x_preamp + 47.0}]
+    set x_latch [expr {$x_arm + 10.8}]
     set width [expr {$x_latch + 4.8}]
 
     # vertical lines through the column
@@ -32,14 +38,11 @@ proc draw_slice {} {
     set line(cmp_b) 14.0
     set line(vgate) 17.2
     set line(vin) 18.1
-    set line(vss_mid) 34.2
-    set line(vdd_mid) 35.1
-    set line(aze) 36.5
-    set line(aze_b) 37.2
-    set line(vdd_shield) 37.9
+    set line(aze) [expr {$x_preamp - 2.2}]
+    set line(aze_b) [expr {$x_preamp - 1.5}]
     set line(lat) [expr {$x_arm + 3.9}]
     set line(vdd_arm) [expr {$x_arm + 6.0}]
-    set line(vss_arm) [expr {$x_arm + 7.0}]
+    set line(vss_arm) [expr {$x_arm + 4.95}]
     set line(vdd_latch) [expr {$x_latch + 1.7}]
     foreach name [array names line] {
         lib::rect m4 [expr {$line($name) - 0.15}] 0 [expr {$line($name) + 0.15}] $top
@@ -49,14 +52,13 @@ proc draw_slice {} {
     # the next slice's vss rail clears this one's vdd rail
     lib::rect m1 0 0 $width 0.5
     lib::rect m1 0 20.85 $width 21.35
-    foreach name {vdd_left vdd_mid vdd_shield vdd_arm vdd_latch} {
+    foreach name {vdd_left vdd_arm vdd_latch} {
         lib::stack $line($name) 21.1 1 4
     }
-    foreach name {vss_mid vss_arm} {
-        lib::stack $line($name) 0.25 1 4
-    }
+    lib::stack $line(vss_arm) 0.25 1 4
 
-    # blocks
+    # blocks; the feedback switches sit in the preamplifier's empty lower half,
+    # each beside its input pin and below its output run
     lib::place ladder_seg Xseg 0 0
     set x_tap(Xtna) 7.6
     set x_tap(Xtnc) 11.6
@@ -64,37 +66,46 @@ proc draw_slice {} {
     foreach switch {Xtna Xtnc Xtp} {
         lib::place tgate $switch $x_tap($switch) 0
     }
-    set x_feedback 33.3
-    set y_feedback(Xfp) 1.31
-    set y_feedback(Xfn) 11.71
-    foreach switch {Xfp Xfn} {
-        lib::place tgate_fb $switch $x_feedback $y_feedback($switch) 2.7
-    }
+    lib::place tgate_fb Xfn $x_fn $y_fb
+    lib::place tgate_fb Xfp $x_fp $y_fb 2.7
     lib::place preamp Xpa $x_preamp 0
-    lib::place strongarm Xsa $x_arm 0
+    lib::place strongarm Xsa $x_arm 0 7.8
     lib::place srlatch Xsr $x_latch 0
 
-    # input capacitors, C+ below C-, each with its bottom plate tab on the left
-    # and its top plate led out on TopMetal1 at its lower right corner
-    set x_cap 21.2
-    set y_cap(XCp) 1.0
-    set y_cap(XCn) 11.4
-    foreach cap {XCp XCn} {
-        set y $y_cap($cap)
-        box values $x_cap $y $x_cap $y
+    # input capacitors over the preamplifier's left half, C- left of C+, top
+    # plates led down on TopMetal1 to islands below the plates, straight over
+    # the input pins
+    set y_cap 2.5
+    set x_cap(XCn) [expr {$axis - 16.7}]
+    set x_cap(XCp) [expr {$axis - 5.2}]
+    foreach cap {XCn XCp} {
+        box values $x_cap($cap) $y_cap $x_cap($cap) $y_cap
         magic::gencell sg13g2::cap_cmim $cap w 8.2 l 8.2 doports 0
-        lib::rect m5 19.9 $y [expr {$x_cap + 0.3}] [expr {$y + 1.4}]
-        lib::wide_stack 20.5 [expr {$y + 0.55}] 3 5
-        set lead [expr {$y + 1.62}]
-        lib::rect m6 [expr {$x_cap + 7.0}] [expr {$lead - 0.82}] 32.4 [expr {$lead + 0.82}]
-        lib::rect m5 30.9 [expr {$lead - 0.82}] 32.4 [expr {$lead + 0.82}]
-        lib::square via5 31.65 $lead 0.62
-        lib::wide_stack 31.65 $lead 3 5
     }
-    set y_xp [expr {$y_cap(XCp) + 0.55}]
-    set y_xn [expr {$y_cap(XCn) + 0.55}]
-    set y_inp [expr {$y_cap(XCp) + 1.62}]
-    set y_inn [expr {$y_cap(XCn) + 1.62}]
+    set y_in 1.85
+    set x_inp_pin [expr {$axis + 4.5}]
+    set x_inn_pin [expr {$axis - 4.5}]
+    # C-'s island sits 2.4 um left of the inn pin, where its TopMetal1 clears
+    # C+'s; each lead reaches 1.64 um into its plate's TopMetal1 (TM1.a)
+    set x_island(XCp) $x_inp_pin
+    set x_island(XCn) [expr {$x_inn_pin - 2.4}]
+    foreach cap {XCn XCp} {
+        set x $x_island($cap)
+        lib::square m5 $x $y_in 0.82
+        lib::square via5 $x $y_in 0.62
+        lib::wide_stack $x $y_in 3 5
+        set plate_edge [expr {$x_cap($cap) + 8.6}]
+        lib::rect m6 [expr {$plate_edge - 1.64}] [expr {$y_in - 0.82}] [expr {$x + 0.82}] [expr {$y_cap + 0.8}]
+    }
+
+    # inp and inn: input pin, feedback switch beside it, top plate island
+    # below the plate
+    lib::stack $x_inn_pin $y_in 2 3
+    lib::stack $x_inp_pin $y_in 2 3
+    lib::rect m3 $x_island(XCn) [expr {$y_in - 0.15}] $x_inn_pin [expr {$y_in + 0.15}]
+    set y_b [expr {$y_fb + 1.18}]
+    lib::rect m2 [expr {$x_fn + 2.6}] $y_b [expr {$x_inn_pin + 0.15}] [expr {$y_b + 0.26}]
+    lib::rect m2 [expr {$x_inp_pin - 0.15}] $y_b [expr {$x_fp + 0.1}] [expr {$y_b + 0.26}]
 
     # tap and VIN switch gates: en and enb rows on Metal3
     foreach switch {Xtna Xtnc Xtp} {
@@ -154,6 +165,16 @@ proc draw_slice {} {
     lib::stack $x_xp $y_device 2 4
     lib::stack $line(vin) $y_device 2 4
 
+    # bottom plates: each taken down through a via stack at its own plate and
+    # out to the left on Metal3; xp passes below Xfn so that it does not cross
+    # outp's riser
+    set y_xn 10.3
+    set y_xp 5.2
+    set x_plate(XCn) [expr {$x_cap(XCn) + 0.5}]
+    set x_plate(XCp) [expr {$x_cap(XCp) - 0.1}]
+    lib::wide_stack $x_plate(XCn) $y_xn 3 5
+    lib::wide_stack $x_plate(XCp) $y_xp 3 5
+
     # xn: tap switches, dummy, C- bottom plate
     foreach switch {Xtna Xtnc Xtp} {
         lib::stack [expr {$x_tap($switch) + 0.3}] 1.55 2 3
@@ -162,111 +183,122 @@ proc draw_slice {} {
     lib::stack $x_dummy 1.55 3 4
     lib::rect m4 [expr {$x_dummy - 0.15}] 1.55 [expr {$x_dummy + 0.15}] $y_xn
     lib::stack $x_dummy $y_xn 3 4
-    lib::rect m3 [expr {$x_dummy - 0.2}] [expr {$y_xn - 0.15}] 20.5 [expr {$y_xn + 0.15}]
+    lib::rect m3 [expr {$x_dummy - 0.2}] [expr {$y_xn - 0.15}] $x_plate(XCn) [expr {$y_xn + 0.15}]
 
     # xp: C+ switch, VIN switch, C+ bottom plate
-    lib::rect m3 [expr {$x_tap(Xtp) + 0.1}] [expr {$y_xp - 0.15}] 20.5 [expr {$y_xp + 0.15}]
+    lib::rect m3 [expr {$x_tap(Xtp) + 0.1}] 1.4 [expr {$x_xp + 0.2}] 1.7
+    lib::stack $x_xp 1.55 3 4
+    lib::rect m4 [expr {$x_xp - 0.15}] 1.55 [expr {$x_xp + 0.15}] [expr {max($y_xp, $y_device)}]
     lib::stack $x_xp $y_xp 3 4
-    lib::rect m4 [expr {$x_xp - 0.15}] $y_xp [expr {$x_xp + 0.15}] $y_device
+    lib::rect m3 [expr {$x_xp - 0.2}] [expr {$y_xp - 0.15}] $x_plate(XCp) [expr {$y_xp + 0.15}]
 
-    # inp: C+ top plate, feedback switch, preamplifier on Metal3
-    set x_b [expr {$x_feedback + 0.15}]
-    set x_inp_pin [expr {$x_preamp + 25.8}]
-    lib::stack $x_b $y_inp 2 3
-    lib::rect m3 31.29 [expr {$y_inp - 0.15}] [expr {$x_inp_pin + 0.15}] [expr {$y_inp + 0.15}]
-    lib::stack $x_inp_pin $y_inp 2 3
+    # feedback switches: vss down to the preamplifier's rail, vdd, aze and
+    # aze_b in on Metal3 from lines beside the preamplifier; the right-hand
+    # switch's aze and aze_b come along the bottom, aze on Metal3 and aze_b
+    # on Metal4
+    set line_fp(aze) [expr {2 * $axis - $line(aze)}]
+    set line_fp(aze_b) [expr {2 * $axis - $line(aze_b)}]
+    set y_clock 0.2
+    lib::rect m3 [expr {$line(aze) - 0.15}] [expr {$y_clock - 0.15}] [expr {$line_fp(aze) + 0.15}] [expr {$y_clock + 0.15}]
+    lib::square via3 $line(aze) $y_clock 0.2
+    lib::square via3 $line_fp(aze) $y_clock 0.2
+    lib::rect m4 $line(aze_b) [expr {$y_clock - 0.15}] [expr {$line_fp(aze_b) + 0.15}] [expr {$y_clock + 0.15}]
+    set y_en [expr {$y_fb + 0.83}]
+    set y_enb [expr {$y_fb + 2.27}]
+    set y_vdd [expr {$y_fb + 2.9}]
 
-    # inn: C- top plate, feedback switch, then down on Metal4 and along the
-    # bottom to the preamplifier; about as long as inp
-    set x_inn 32.7
-    set y_inn_run 1.15
-    set x_inn_pin [expr {$x_preamp + 16.8}]
-    lib::stack $x_b $y_inn 2 3
-    lib::rect m3 31.29 [expr {$y_inn - 0.15}] [expr {$x_b + 0.2}] [expr {$y_inn + 0.15}]
-    lib::rect m4 31.29 [expr {$y_inn - 0.15}] [expr {$x_inn + 0.15}] [expr {$y_inn + 0.15}]
-    lib::rect m4 [expr {$x_inn - 0.15}] $y_inn_run [expr {$x_inn + 0.15}] [expr {$y_inn + 0.15}]
-    lib::stack $x_inn $y_inn_run 3 4
-    lib::rect m3 [expr {$x_inn - 0.2}] [expr {$y_inn_run - 0.15}] [expr {$x_inn_pin + 0.15}] [expr {$y_inn_run + 0.15}]
-    lib::stack $x_inn_pin $y_inn_run 2 3
+    # vdd for the feedback switches: short lines from the top rail, mirrored
+    # about the preamplifier's axis, clear of the clocks along the bottom
+    set x_vdd(Xfn) [expr {$x_preamp - 0.8}]
+    set x_vdd(Xfp) [expr {2 * $axis - $x_vdd(Xfn)}]
+    foreach switch {Xfn Xfp} {
+        set x $x_vdd($switch)
+        lib::rect m4 [expr {$x - 0.15}] [expr {$y_vdd - 0.2}] [expr {$x + 0.15}] 21.3
+        lib::stack $x 21.1 1 4
+    }
+    lib::rect m4 [expr {$line_fp(aze) - 0.15}] [expr {$y_clock - 0.15}] [expr {$line_fp(aze) + 0.15}] $y_en
+    lib::rect m4 [expr {$line_fp(aze_b) - 0.15}] [expr {$y_clock - 0.15}] [expr {$line_fp(aze_b) + 0.15}] $y_enb
+    foreach {switch side x_aze x_aze_b} [list Xfn 1 $line(aze) $line(aze_b) \
+            Xfp -1 $line_fp(aze) $line_fp(aze_b)] {
+        set x_line_vdd $x_vdd($switch)
+        set x [expr {$side > 0 ? $x_fn : $x_fp + 2.7}]
+        set x_ground [expr {$x + $side * 1.35}]
+        lib::stack $x_ground [expr {$y_fb + 0.25}] 1 2
+        lib::rect m2 [expr {$x_ground - 0.15}] 0.4 [expr {$x_ground + 0.15}] [expr {$y_fb + 0.25}]
+        lib::stack $x_ground 0.4 1 2
 
-    # feedback switch gates, mirrored blocks: en and enb on their right edge
-    set x_right [expr {$x_feedback + 2.7}]
-    foreach switch {Xfp Xfn} {
-        set y0 $y_feedback($switch)
-        set y_en [expr {$y0 + 0.69}]
-        lib::rect m1 $x_right [expr {$y0 + 0.75}] [expr {$line(aze) + 0.1}] [expr {$y0 + 0.91}]
-        lib::via1 $line(aze) $y_en
-        lib::stack $line(aze) $y_en 2 4
-        set y_enb [expr {$y0 + 2.49}]
-        lib::rect m1 $x_right [expr {$y0 + 2.19}] [expr {$line(aze_b) + 0.145}] [expr {$y0 + 2.35}]
-        lib::rect m1 [expr {$line(aze_b) - 0.145}] [expr {$y0 + 2.19}] [expr {$line(aze_b) + 0.145}] $y_enb
-        lib::via1 $line(aze_b) $y_enb
-        lib::stack $line(aze_b) $y_enb 2 4
+        set x_gate [expr {$x - $side * 0.45}]
+        foreach {y x_line} [list $y_en $x_aze $y_enb $x_aze_b] {
+            lib::rect m1 [expr {min($x_gate, $x) - 0.145}] [expr {$y - 0.08}] [expr {max($x_gate, $x) + 0.145}] [expr {$y + 0.08}]
+            lib::via1 $x_gate $y
+            lib::stack $x_gate $y 2 3
+            lib::rect m3 [expr {min($x_gate, $x_line)}] [expr {$y - 0.15}] [expr {max($x_gate, $x_line)}] [expr {$y + 0.15}]
+            lib::stack $x_line $y 3 4
+        }
 
-        lib::stack $line(vdd_mid) [expr {$y0 + 2.82}] 1 4
+        set x_supply [expr {$x - $side * 1.2}]
+        lib::rect m1 [expr {min($x_supply, $x) - 0.2}] [expr {$y_fb + 2.57}] [expr {max($x_supply, $x) + 0.2}] [expr {$y_fb + 3.07}]
+        lib::stack $x_supply $y_vdd 1 3
+        lib::rect m3 [expr {min($x_supply, $x_line_vdd)}] [expr {$y_vdd - 0.15}] [expr {max($x_supply, $x_line_vdd)}] [expr {$y_vdd + 0.15}]
+        lib::stack $x_line_vdd $y_vdd 3 4
     }
 
-    # feedback switch grounds: Xfp straight down to the rail (a stack would
-    # crowd the inn run), Xfn to the vss line
-    lib::rect m1 $x_feedback 0.5 $x_right $y_feedback(Xfp)
-    lib::stack $line(vss_mid) [expr {$y_feedback(Xfn) + 0.25}] 1 4
+    # outputs to their feedback switches: Metal2 risers from each switch's a
+    # to the preamplifier's output run above it
+    set y_out_pin 12.95
+    set x_riser(Xfn) [expr {$x_fn + 0.55}]
+    set x_riser(Xfp) [expr {2 * $axis - $x_riser(Xfn)}]
+    foreach switch {Xfn Xfp} {
+        set x $x_riser($switch)
+        lib::rect m2 [expr {$x - 0.15}] [expr {$y_fb + 1.66}] [expr {$x + 0.15}] [expr {$y_out_pin + 0.2}]
+    }
 
-    # outn: preamplifier's right edge, StrongARM, and back over the
-    # preamplifier to Xfp; a vdd line keeps aze_b off its riser, and its run
-    # lies over the vdd rail, 0.85 um from outp's
-    set x_outn 38.6
-    set y_outn_run 21.0
-    set y_fp_a [expr {$y_feedback(Xfp) + 1.79}]
-    lib::rect m2 $x_right [expr {$y_fp_a - 0.13}] [expr {$x_outn + 0.2}] [expr {$y_fp_a + 0.13}]
-    lib::stack $x_outn [expr {$y_fp_a + 0.11}] 2 4
-    lib::rect m4 [expr {$x_outn - 0.15}] [expr {$y_fp_a + 0.11}] [expr {$x_outn + 0.15}] [expr {$y_outn_run + 0.15}]
-    lib::stack $x_outn $y_outn_run 3 4
-    set x_outn_arm [expr {$x_arm - 0.6}]
-    lib::rect m3 [expr {$x_outn - 0.2}] [expr {$y_outn_run - 0.15}] [expr {$x_outn_arm + 0.2}] [expr {$y_outn_run + 0.15}]
-    lib::stack $x_outn_arm $y_outn_run 3 4
-    lib::rect m2 [expr {$x_preamp + 42.6}] 12.75 [expr {$x_outn_arm + 0.2}] 13.15
-    lib::stack $x_outn_arm 12.95 2 4
-    set y_arm_inp 6.23
-    lib::rect m4 [expr {$x_outn_arm - 0.15}] $y_arm_inp [expr {$x_outn_arm + 0.15}] $y_outn_run
-    lib::rect m1 $x_outn_arm 6.15 [expr {$x_arm + 0.3}] 6.31
-    lib::via1 $x_outn_arm $y_arm_inp
-    lib::stack $x_outn_arm $y_arm_inp 2 4
+    # The StrongARM is mirrored so that its outp input faces the preamplifier:
+    # outp, which leaves the preamplifier further from it, takes the near
+    # input and outn the far one.
 
-    # outp: preamplifier's left edge to Xfn on Metal2, and over the
-    # preamplifier to the StrongARM's far side
-    set y_fn_a [expr {$y_feedback(Xfn) + 1.79}]
-    set x_outp [expr {$x_preamp + 0.25}]
-    set y_outp_run 19.85
-    lib::rect m2 $x_right [expr {$y_fn_a - 0.13}] [expr {$x_preamp + 0.3}] [expr {$y_fn_a + 0.13}]
-    lib::rect m2 $x_preamp 12.75 [expr {$x_preamp + 0.3}] [expr {$y_fn_a + 0.13}]
-    lib::stack $x_outp 12.95 2 4
-    lib::rect m4 [expr {$x_outp - 0.15}] 12.95 [expr {$x_outp + 0.15}] [expr {$y_outp_run + 0.15}]
-    lib::stack $x_outp $y_outp_run 3 4
-    set x_outp_arm [expr {$x_arm + 8.4}]
+    # outp from the right-hand end of the preamplifier's outp drain track,
+    # over its vdd rail and down beside the StrongARM
+    set x_outp [expr {$axis + 15.0}]
+    set y_outp_track 19.05
+    set y_outp_run 20.3
+    set x_outp_arm [expr {$x_arm - 0.6}]
     set y_arm_inn 3.79
-    lib::rect m3 [expr {$x_outp - 0.2}] [expr {$y_outp_run - 0.15}] [expr {$x_outp_arm + 0.2}] [expr {$y_outp_run + 0.15}]
+    set x_outp_via [expr {$x_preamp + 42.8}]
+    lib::stack $x_outp $y_outp_track 2 4
+    lib::rect m4 [expr {$x_outp - 0.15}] $y_outp_track [expr {$x_outp + 0.15}] $y_outp_run
+    lib::rect m4 [expr {$x_outp - 0.15}] [expr {$y_outp_run - 0.15}] [expr {$x_outp_via + 0.2}] [expr {$y_outp_run + 0.15}]
+    lib::stack $x_outp_via $y_outp_run 3 4
+    lib::rect m3 [expr {$x_outp_via - 0.2}] [expr {$y_outp_run - 0.15}] [expr {$x_outp_arm + 0.2}] [expr {$y_outp_run + 0.15}]
     lib::stack $x_outp_arm $y_outp_run 3 4
     lib::rect m4 [expr {$x_outp_arm - 0.15}] $y_arm_inn [expr {$x_outp_arm + 0.15}] $y_outp_run
-    lib::rect m1 [expr {$x_arm + 7.5}] 3.71 $x_outp_arm 3.87
+    lib::rect m1 $x_outp_arm 3.71 [expr {$x_arm + 0.3}] 3.87
     lib::via1 $x_outp_arm $y_arm_inn
     lib::stack $x_outp_arm $y_arm_inn 2 4
 
+    # outn from the preamplifier's right edge over the StrongARM to its far input
+    set x_outn_arm [expr {$x_arm + 8.4}]
+    set y_arm_inp 6.23
+    lib::rect m2 [expr {$x_preamp + 42.1}] [expr {$y_out_pin - 0.2}] [expr {$x_outn_arm + 0.15}] [expr {$y_out_pin + 0.2}]
+    lib::rect m2 [expr {$x_outn_arm - 0.15}] [expr {$y_arm_inp - 0.1}] [expr {$x_outn_arm + 0.15}] [expr {$y_out_pin + 0.2}]
+    lib::rect m1 [expr {$x_arm + 7.5}] 6.15 $x_outn_arm 6.31
+    lib::via1 $x_outn_arm $y_arm_inp
+
     # bias currents out at the right edge: ib from the preamplifier's bias
-    # riser over its vdd shield, ibl along its own gate bar
+    # riser over its vdd shield, ibl from the right-hand end of its gate bar
     set x_ib [expr {$x_preamp + 3.02}]
     set y_ib 18.3
-    lib::stack $x_ib 5.0 1 4
-    lib::rect m4 [expr {$x_ib - 0.15}] 5.0 [expr {$x_ib + 0.15}] $y_ib
+    lib::stack $x_ib 4.0 1 4
+    lib::rect m4 [expr {$x_ib - 0.15}] 4.0 [expr {$x_ib + 0.15}] $y_ib
     lib::stack $x_ib $y_ib 3 4
     lib::rect m3 [expr {$x_ib - 0.2}] [expr {$y_ib - 0.15}] $width [expr {$y_ib + 0.15}]
-    set x_ibl [expr {$x_preamp + 2.3}]
+    set x_ibl [expr {$axis + 18.5}]
     set y_ibl 17.01
-    lib::rect m1 [expr {$x_ibl - 0.15}] 16.86 [expr {$x_ibl + 0.15}] 17.16
     lib::stack $x_ibl $y_ibl 1 3 0
     lib::rect m3 [expr {$x_ibl - 0.2}] [expr {$y_ibl - 0.15}] $width [expr {$y_ibl + 0.15}]
 
-    # lat: on the StrongARM's axis, as far from outn's riser as from outp's
-    set x_clk [expr {$x_arm + 0.25}]
+    # lat: on the StrongARM's axis, between the outp and outn risers
+    set x_clk [expr {$x_arm + 7.55}]
     lib::stack $x_clk 1.5 2 3
     lib::rect m3 [expr {$x_clk - 0.2}] 1.35 [expr {$line(lat) + 0.2}] 1.65
     lib::stack $line(lat) 1.5 3 4
@@ -275,7 +307,7 @@ proc draw_slice {} {
     lib::stack $line(vdd_arm) 11.95 1 4
 
     # sa_n to the latch's s_n, over the top of the StrongARM
-    set x_sa_n [expr {$x_arm + 2.96}]
+    set x_sa_n [expr {$x_arm + 4.84}]
     set x_s_n [expr {$x_latch - 0.6}]
     set y_sa_n 11.0
     lib::stack $x_sa_n 10.2 2 3
@@ -287,10 +319,10 @@ proc draw_slice {} {
     lib::via1 $x_s_n 1.42
     lib::stack $x_s_n 1.42 2 4
 
-    # sa_p to the latch's r_n, round its right side
-    set x_sa_p [expr {$x_arm + 4.84}]
+    # sa_p to the latch's r_n, round its right side and under sa_n's run
+    set x_sa_p [expr {$x_arm + 2.96}]
     set x_r_n [expr {$x_latch + 4.07}]
-    set y_sa_p 10.1
+    set y_sa_p 9.0
     lib::stack $x_sa_p $y_sa_p 2 3
     lib::rect m3 [expr {$x_sa_p - 0.2}] [expr {$y_sa_p - 0.15}] [expr {$x_r_n + 0.2}] [expr {$y_sa_p + 0.15}]
     lib::stack $x_r_n $y_sa_p 3 4
@@ -326,10 +358,10 @@ proc draw_slice {} {
     # inner nodes the benches probe
     lib::name xp m3 [expr {$x_tap(Xtp) + 1.0}] [expr {$y_xp - 0.15}] [expr {$x_tap(Xtp) + 1.4}] [expr {$y_xp + 0.15}]
     lib::name xn m3 12.6 [expr {$y_xn - 0.15}] 13.0 [expr {$y_xn + 0.15}]
-    lib::name inp m3 40.0 [expr {$y_inp - 0.15}] 40.4 [expr {$y_inp + 0.15}]
-    lib::name inn m3 40.0 [expr {$y_inn_run - 0.15}] 40.4 [expr {$y_inn_run + 0.15}]
-    lib::name outp m3 50.0 [expr {$y_outp_run - 0.15}] 50.4 [expr {$y_outp_run + 0.15}]
-    lib::name outn m3 50.0 [expr {$y_outn_run - 0.15}] 50.4 [expr {$y_outn_run + 0.15}]
+    lib::name inp m2 [expr {$axis + 4.7}] $y_b [expr {$axis + 5.0}] [expr {$y_b + 0.26}]
+    lib::name inn m2 [expr {$axis - 5.0}] $y_b [expr {$axis - 4.7}] [expr {$y_b + 0.26}]
+    lib::name outp m4 [expr {$axis + 17.0}] [expr {$y_outp_run - 0.15}] [expr {$axis + 17.4}] [expr {$y_outp_run + 0.15}]
+    lib::name outn m2 [expr {$x_outn_arm - 3.6}] [expr {$y_out_pin - 0.2}] [expr {$x_outn_arm - 3.2}] [expr {$y_out_pin + 0.2}]
     lib::name sa_p m3 [expr {$x_latch + 1.0}] [expr {$y_sa_p - 0.15}] [expr {$x_latch + 1.4}] [expr {$y_sa_p + 0.15}]
     lib::name sa_n m3 [expr {$x_latch - 1.4}] [expr {$y_sa_n - 0.15}] [expr {$x_latch - 1.0}] [expr {$y_sa_n + 0.15}]
     lib::name qb m2 [expr {$x_latch + 2.37}] 1.95 [expr {$x_latch + 2.63}] 2.44

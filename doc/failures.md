@@ -181,8 +181,20 @@ Each design failure met, its cause and its fix (or its state where the fix is st
     drop kept), 6.00 (tail margin 67 mV at ss_cold); 1.5 and 1.6 times, 6.19 (54 mV). The layout alone
     cannot give the row its margin: the preamp needs more gain and speed for the drawn
     load (more gm for its capacitance, or a longer compare phase at the fast corner).
-    Until then the converter's configuration simulates the schematic slice, and the
-    slice's row stands in signoff/pending.
+    Second floorplan (the one committed): the input capacitors over the preamp's left
+    half, C+ over the input pair, each top plate dropping by a via stack onto its gate
+    pin; the feedback switches inside the preamp's lower half beside the pair; the
+    StrongARM mirrored so that its outp input faces the preamp. Wiring: outp 19.2 and
+    outn 18.8 fF (5.9 and 5.6 fF of it the slice's; outp-outn 0.82 fF), inp 7.1 and inn
+    7.3 fF (4.1 fF of that inside the preamp and the feedback switch), xp 11.0 and xn
+    15.3 fF; 84.2 x 21.64 um. On the extraction: overdrive right at tt, one wrong
+    decision at ss_cold and at ff_hot (the +4 mV decision after VREFN held as 2.2 mV);
+    `az_op` gain 6.98, 6.98 and 5.43, alpha 0.51, 0.34 and 0.52 at tt, ss_cold and
+    ff_hot; no-mismatch residual at tt -6.80 mV. A schematic with this floorplan's
+    wiring totals as capacitors to ground reads only -2.47 mV, so most of the
+    extraction's systematic offset comes from couplings or device-level extraction,
+    not yet found. Until the extraction meets its rows the converter's configuration
+    simulates the schematic slice, and the slice's row stands in signoff/pending.
 25. **Two crossings miss rows (kept as rows, pending).** `make crossings` (schematic)
     read the preamp's gain at lat 5.98 at ff 1.14 V 105 C bcs (row
     preamp_gain_low_supply) and 5.58 at ss 1.14 V 105 C bcs, and one wrong decision at
