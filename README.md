@@ -55,19 +55,42 @@ otherwise. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, wcs passives),
 | no-mismatch residual | -1.40 mV | -0.08 mV | -1.54 mV | aim +/-1 mV | `offset` with no mismatch, signoff sim at b3c8237 and 297175a |
 | encoder through d_cosim, 52 known vectors with bubbles | 0 mismatches | | | | `make enc-vectors` (Verilator) |
 
+Rows kept from the crossings (`make crossings`, schematic), both missed and pending:
+preamp_gain_low_supply, the gain at ff_hot with 1.14 V (5.98 against 6), and
+overdrive_ends, the slice at taps 1 and 15 (one wrong decision at each at ss_cold; right
+at tt and ff_hot). The crossings and the error budget's benches are recorded in
+`doc/crossings.md` and `doc/error-budget.md`.
+
+## Layout
+
+The comparator slice is drawn in Magic Tcl (`layout/`, one block a file, the kit's device
+generators and the kit's KLayout PCells for the resistors; `make layout`), 84.2 x 21.64
+um (1822 um2), one ladder pitch tall so that 15 slices stack tap to tap. From `signoff run
+signoff/slice.toml`: zero DRC errors, LVS matched, and the planted layout fault (a missing
+via on a StrongARM output) caught by LVS. On its extraction (capacitance only) the
+overdrive row is met at tt and missed at ss_cold and ff_hot, and `az_op` reads gain 6.98,
+6.98 and 5.43: the drawn wiring (19 fF on each preamp output, 7.1 fF on each gate)
+slows the preamp, whose gain at lat had 7% in hand at ff_hot. The converter's benches
+above therefore still simulate the schematic slice, with its estimated wire loads (Design
+failures, item 24; Design review, R27).
+
+![slice layout](doc/slice_layout.png)
+
 Every open row, with its reason, is in `signoff/pending`. The residual offset is open at
 ss_cold and ff_hot: at lat the preamplifier has only about three times the input
 (alpha is about 0.5 and the preamp is still settling), so the latch's own offset and the
 uneven restoring of C+ and C- by the mid-rail tap switches at ss_cold spread the
 threshold (Design failures, item 22; Design review, R4 and R16).
 
-Budget benches outside CI (`make budget-dev`, `make offset-open`, `make kickback`) run
-through `signoff sim`; their figures are in the Error budget (`doc/`).
+Budget benches outside CI (`make budget`, `make budget-dev`, `make offset-open`, `make
+kickback`) and the crossings (`make crossings`) run through `signoff sim`; their figures
+are in the Error budget and Crossings (`doc/`).
 
 ## Set up and run
 
-Needed tools: ngspice 45 with d_cosim, xschem, Verilator, make, the IHP SG13G2 kit under
-`$PDK_ROOT`, and `signoff`, the project's sign-off command. Only `SIGNOFF PASS`, the last
+Needed tools: ngspice 45 with d_cosim, xschem, Verilator, make, Magic, netgen, KLayout
+(with its Python module in `$PYTHON_EXE`, for the resistors' PCells), the IHP SG13G2 kit
+under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only `SIGNOFF PASS`, the last
 line of `signoff run`, is signed off.
 
 The main job, a staircase conversion at the typical corner:
@@ -75,7 +98,8 @@ The main job, a staircase conversion at the typical corner:
     make netlists cosim && make bench B=staircase C=tt
 
 The tests (what CI runs: the d_cosim vector deck, the known-answer cases of the loop-gain
-measurement, and `signoff run` on each configuration in `signoff/`):
+measurement, the slice's layout, and `signoff run` on each configuration in `signoff/`:
+the converter's flash.toml and the drawn slice's slice.toml):
 
     make test
 
