@@ -34,8 +34,8 @@ common-mode feedback through the tail that settles auto-zero after a full-scale 
 ## Results
 
 Schematic figures (no block is drawn yet), from the `signoff run` of CI on a clean clone
-at commit 7ec5e04 (and at bb71217, the final CI run, with the same figures) unless the run column says
-otherwise. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, wcs passives), ff_hot
+at commit 7ec5e04 (and at bb71217 and at 2ca102b, the latest CI run, with the same figures)
+unless the run column says otherwise. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, wcs passives), ff_hot
 (ff, 1.26 V, 105 C, bcs passives).
 
 | figure | tt | ss_cold | ff_hot | limit | run |
@@ -55,10 +55,10 @@ otherwise. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, wcs passives),
 | no-mismatch residual | -1.40 mV | -0.08 mV | -1.54 mV | aim +/-1 mV | `offset` with no mismatch, signoff sim at b3c8237 and 297175a |
 | encoder through d_cosim, 52 known vectors with bubbles | 0 mismatches | | | | `make enc-vectors` (Verilator) |
 
-Rows kept from the crossings (`make crossings`, schematic), both missed and pending:
-preamp_gain_low_supply, the gain at ff_hot with 1.14 V (5.98 against 6), and
-overdrive_ends, the slice at taps 1 and 15 (one wrong decision at each at ss_cold; right
-at tt and ff_hot). The crossings and the error budget's benches are recorded in
+Rows kept from the crossings (`make crossings`, schematic), both missed and pending
+(figures from the CI run at 2ca102b): preamp_gain_low_supply, the gain at ff_hot with
+1.14 V (5.78 against 6), and overdrive_ends, the slice at taps 1 and 15 (one wrong
+decision at tap 1 at tt and ss_cold and one at tap 15 at ss_cold; right at ff_hot). The crossings and the error budget's benches are recorded in
 `doc/crossings.md` and `doc/error-budget.md`.
 
 ## Layout

@@ -1,30 +1,36 @@
 # CI times
 
-The whole `.ci/run` took 2428 s (40.5 min of wall time, 292 CPU minutes) on a clean
-clone with an empty HOME, on 8 cores, at commit bb71217 (the final run of this round,
-whose table this is). At 7ec5e04, with the same circuit and benches and the same
-figures, it took 2181 s (270 CPU minutes) and failed only on a pending row that signoff
-does not keep (the stretch row sndr_nyquist). The project's budget is 30 minutes, never
-above 60; CI stops at 120. The run is over the 30-minute aim: the offset samples take 20
-to 45 s more each than at 7c9a7e0 under the same load (the fixture now holds 14 full
-slices and the stop of the search is a crossing), and overdrive grew from four to seven
-conversions. Eight offset cycles instead of ten are the obvious place to save time.
+The whole `.ci/run` took 2372 s (39.5 min of wall time, 279 CPU minutes) on a clean
+clone with an empty HOME, on 8 cores, at commit 2ca102b (the final run of this round,
+whose table this is). It now also builds the slice's layout and runs `signoff run
+signoff/slice.toml` (DRC, LVS, extraction, the overdrive row on the extracted slice, the
+layout fault) after `signoff/flash.toml`. The project's budget is 30 minutes, never above
+60; CI stops at 120. The run is over the 30-minute aim: the offset samples are 64% of the
+CPU time; eight offset cycles instead of ten remain the obvious place to save time.
 
 Each bench's time below is one ngspice run under that load, read from its run folder
 (the log's last write less the command file's). The offset bench runs once a sample.
 
 | bench | tt | ss_cold | ff_hot | runs | CPU share |
 |---|---|---|---|---|---|
-| staircase (68 conversions of flash4) | 1223 s | 1167 s | 1213 s | 3 | 60.1 min, 20 % |
-| offset (one ten-cycle transient a sample) | 157 s mean, 192 s max | 170 s, 201 s | 138 s, 153 s | 90 | 232.4 min, 77 % |
-| overdrive (seven conversions) | 87 s | 90 s | 87 s | 3 | 4.4 min |
-| az_op | 73 s | 97 s | 73 s | 3 | 4.0 min |
-| az_loop | 13 s | 13 s | 14 s | 3 | 0.7 min |
-| fault preamp_load_half (az_op at three corners) | | | | 3 | 106 s of wall time |
+| staircase (68 conversions of flash4) | 1018 s | 975 s | 984 s | 3 | 49.6 min, 18 % |
+| offset (one ten-cycle transient a sample) | 132 s mean, 158 s max | 141 s, 189 s | 118 s, 133 s | 90 | 195.6 min, 70 % |
+| overdrive at tap 8 (seven conversions) | 88 s | 82 s | 90 s | 3 | 4.3 min |
+| overdrive at taps 1 and 15 (row overdrive_ends) | 99, 90 s | 96, 94 s | 92, 83 s | 6 | 5.5 min |
+| az_op | 65 s | 108 s | 78 s; 73 s at 1.14 V (row preamp_gain_low_supply) | 4 | 5.4 min |
+| az_loop | 12 s | 11 s | 8 s | 3 | 0.5 min |
+| fault preamp_load_half (az_op at three corners) | | | | 3 | 94 s of wall time |
+| slice: DRC, LVS, extraction | | | | 1 | 11 s, 2 s, 2 s |
+| slice: overdrive on the extracted slice | 225 s | 234 s | 218 s | 3 | 11.3 min |
+| slice: layout fault (make layout, LVS) | | | | 1 | 5 s of wall time |
 
-The rest (netlists, the co-simulation library, the d_cosim vector deck and the
-known-answer cases) takes under a minute. The budget benches (`make budget-dev`,
-`make offset-open`, `make kickback`) are not part of CI.
+The extracted slice's overdrive runs 2.5 times as long as the schematic one (each of its 15
+slices carries 267 extracted capacitors). The converter's benches still
+simulate the schematic slice, so the time that extraction adds to them is not yet
+measured. The rest (netlists, the co-simulation library, the layout, the d_cosim vector
+deck and the known-answer cases) takes under two minutes. The budget benches and the
+crossings (`make budget`, `make budget-dev`, `make offset-open`, `make kickback`, `make
+crossings`) are not part of CI.
 
 ## Simulator options
 

@@ -188,7 +188,8 @@ Each design failure met, its cause and its fix (or its state where the fix is st
     outn 18.8 fF (5.9 and 5.6 fF of it the slice's; outp-outn 0.82 fF), inp 7.1 and inn
     7.3 fF (4.1 fF of that inside the preamp and the feedback switch), xp 11.0 and xn
     15.3 fF; 84.2 x 21.64 um. On the extraction: overdrive right at tt, one wrong
-    decision at ss_cold and at ff_hot (the +4 mV decision after VREFN held as 2.2 mV);
+    decision at ss_cold and at ff_hot (the -4 mV decision after VREFP comes out 1; at
+    ff_hot C+'s plate holds -8.2 mV, so the threshold sits more than 8 mV low);
     `az_op` gain 6.98, 6.98 and 5.43, alpha 0.51, 0.34 and 0.52 at tt, ss_cold and
     ff_hot; no-mismatch residual at tt -6.80 mV. A schematic with this floorplan's
     wiring totals as capacitors to ground reads only -2.47 mV, so most of the
@@ -199,7 +200,8 @@ Each design failure met, its cause and its fix (or its state where the fix is st
     read the preamp's gain at lat 5.98 at ff 1.14 V 105 C bcs (row
     preamp_gain_low_supply) and 5.58 at ss 1.14 V 105 C bcs, and one wrong decision at
     tap 1 and one unfinished at tap 15 at ss_cold (row overdrive_ends), with more at tap
-    1 at four other crossings. Attempt on the gain: the bias tree's tail current 1.3 times
+    1 at four other crossings. In CI at 2ca102b, with the slice's wire estimates, the gain
+    row reads 5.78 and tap 1 is wrong at tt too. Attempt on the gain: the bias tree's tail current 1.3 times
     and bleed 1.37 times (the load's drop kept), `signoff sim` at three corners: gain at
     ff_hot 6.92 (from 6.42) and 8.66 at tt, tail margin 67 mV at ss_cold, overdrive right
     at tap 8; but 5.90 at ff_hot with 1.14 V (the pair loses drain headroom with the
