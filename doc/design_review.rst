@@ -270,7 +270,8 @@ Found on the first floorplan of the slice (layout/slice.tcl) and its extraction.
        ``az_op`` on the extraction
      - open: the second floorplan cut the outputs to 19 fF and the gates to 7.1 fF;
        on its extraction gain 6.98, 6.98, 5.43 and overdrive wrong at ss_cold and
-       ff_hot; the converter's configuration simulates the schematic slice until the
+       ff_hot; about 3.7 mV of its -6.8 mV systematic offset at tt is the phase lines
+       coupling unequally to C+'s and C-'s bottom plates; the converter's configuration simulates the schematic slice until the
        extraction meets its rows
    * - R28
      - signoff's extraction gives a device whose source and drain share a net (the

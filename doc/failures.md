@@ -193,9 +193,20 @@ Each design failure met, its cause and its fix (or its state where the fix is st
     `az_op` gain 6.98, 6.98 and 5.43, alpha 0.51, 0.34 and 0.52 at tt, ss_cold and
     ff_hot; no-mismatch residual at tt -6.80 mV. A schematic with this floorplan's
     wiring totals as capacitors to ground reads only -2.47 mV, so most of the
-    extraction's systematic offset comes from couplings or device-level extraction,
-    not yet found. Until the extraction meets its rows the converter's configuration
-    simulates the schematic slice, and the slice's row stands in signoff/pending.
+    extraction's systematic offset comes from couplings or device-level extraction.
+    Diagnosis on the second floorplan's extracted netlist (offset without mismatch at
+    tt, the extracted deck rerun by hand with its slice edited): as extracted -6.80 mV;
+    every coupling capacitor moved to ground (each end to vss) -2.77 mV; only the
+    couplings to the phase lines (az, az_b, aze, aze_b, cmp, cmp_b, lat, vgate) moved
+    to ground -2.32 mV; only those to xp and xn -3.07 mV; only those to inp and inn
+    -7.45 mV; only those to the preamp's outputs, tail and the StrongARM -6.35 mV; each
+    shorted device's junction area set to its own -6.48 mV. So about 3.7 mV of the
+    systematic offset is the phase lines reaching C+'s and C-'s bottom plates unequally:
+    aze 0.62 fF to xp against 0.34 fF to xn, vgate 0.67 against 0.40 fF, az_b 1.01 fF
+    and cmp 0.72 fF to xn alone. Next: draw xp's and xn's leads as a matched pair with
+    vss between them and the phase lines. Until the extraction meets its rows the
+    converter's configuration simulates the schematic slice, and the slice's row stands
+    in signoff/pending.
 25. **Two crossings miss rows (kept as rows, pending).** `make crossings` (schematic)
     read the preamp's gain at lat 5.98 at ff 1.14 V 105 C bcs (row
     preamp_gain_low_supply) and 5.58 at ss 1.14 V 105 C bcs, and one wrong decision at
