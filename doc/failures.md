@@ -203,7 +203,9 @@ Each design failure met, its cause and its fix (or its state where the fix is st
     shorted device's junction area set to its own -6.48 mV. So about 3.7 mV of the
     systematic offset is the phase lines reaching C+'s and C-'s bottom plates unequally:
     aze 0.62 fF to xp against 0.34 fF to xn, vgate 0.67 against 0.40 fF, az_b 1.01 fF
-    and cmp 0.72 fF to xn alone. Next: draw xp's and xn's leads as a matched pair with
+    and cmp 0.72 fF to xn alone. By line (same reruns, only that group to ground): the
+    tap switches' phases az, az_b, cmp and cmp_b -4.39 mV (2.4 mV of it), vgate -5.81 mV
+    (1.0 mV), aze and aze_b -6.34 mV (0.5 mV). Next: draw xp's and xn's leads as a matched pair with
     vss between them and the phase lines. Until the extraction meets its rows the
     converter's configuration simulates the schematic slice, and the slice's row stands
     in signoff/pending.
