@@ -2,7 +2,8 @@
 
 The whole `.ci/run` took 2372 s (39.5 min of wall time, 279 CPU minutes) on a clean
 clone with an empty HOME, on 8 cores, at commit 2ca102b (the final run of this round,
-whose table this is). It now also builds the slice's layout and runs `signoff run
+whose table this is). A second clean-clone run at 0d1be06 (documents only since 2ca102b),
+with CI=true and an empty HOME, took 2125 s with the same verdicts. It now also builds the slice's layout and runs `signoff run
 signoff/slice.toml` (DRC, LVS, extraction, the overdrive row on the extracted slice, the
 layout fault) after `signoff/flash.toml`. The project's budget is 30 minutes, never above
 60; CI stops at 120. The run is over the 30-minute aim: the offset samples are 64% of the
