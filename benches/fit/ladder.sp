@@ -1,0 +1,28 @@
+* fit ladder: the converter's ladder taps at DC (flash4 with the clock held low)
+.include $ROOT/spice/flash4.spice
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vrp vrps 0 {vrefp}
+Rrp vrps vrefp 5
+Vrn vrns 0 {vrefn}
+Rrn vrns vrefn 5
+Vbs bsup 0 {vdd}
+Ibias bsup ibias {ibias}
+Vck clk 0 0
+Vvin vins 0 {(vrefp + vrefn)/2}
+Rvin vins vin 50
+Xadc vin vrefp vrefn ibias clk q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 clkd vdd vss flash4
+.control
+set num_threads=1
+op
+let k = 1
+while k le 15
+  let tapv = v(xadc.tap$&k)
+  echo "tap $&k $&tapv"
+  let k = k + 1
+end
+let vrefp_v = v(vrefp)
+let vrefn_v = v(vrefn)
+echo "ends $&vrefn_v $&vrefp_v"
+.endc
+.end
