@@ -3,7 +3,11 @@
 #   make cosim             flash4_enc_cosim.so for ngspice d_cosim (Verilator via vlnggen)
 #   make enc-vectors       d_cosim deck: known thermometer vectors through the encoder
 #   make bench B=staircase C=tt   one bench at one corner through signoff sim
-#   make test              everything that CI runs (signoff run on each configuration)
+#   make test              the project's own tests, ending in the tcltest count
+#   make signoff           signoff run on each configuration
+#   make check             what CI runs: make test, then make signoff
+#   make flow              the encoder through the stock OpenROAD flow (build/flow)
+#   make sndr-sweep        model SNDR against input frequency at tt, ss_cold, ff_hot
 #   make budget-dev        latch offset, clkgen timing, bootstrap level, ladder settling
 #   make offset-open       preamp and latch offset without auto-zero, 30 seeds a corner
 #   make kickback          VIN, C+ plate and tap 8 error at the sampling instant
@@ -23,7 +27,7 @@ XSCHEM   := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set
 B ?= staircase
 C ?= tt
 
-.PHONY: all netlists cosim enc-vectors test-measure test-knee bench test clean
+.PHONY: all netlists cosim enc-vectors test-measure test-knee bench test signoff check clean
 all: netlists cosim
 
 netlists: $(NETLISTS)
@@ -118,10 +122,19 @@ test-knee: build/xschem/preamp.spice
 bench: netlists cosim
 	signoff sim signoff/flash.toml $(B) --corner $(C)
 
-test: netlists cosim layout enc-vectors test-measure test-knee
+# the project's own tests; the tcltest suite (measurement code, fit, flow reports) runs
+# last, so the output ends in its count of passed and failed tests
+test: netlists cosim enc-vectors test-measure test-knee
+	tclsh tests/all.tcl
+
+# signoff run, whole, on each configuration
+signoff: netlists cosim layout
 	signoff lock
 	for f in signoff/*.toml; do case $$f in *.limits.toml) continue;; esac; \
 	  signoff run $$f || exit 1; done
+
+# what CI runs
+check: test signoff
 
 clean:
 	rm -rf build
