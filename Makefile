@@ -297,3 +297,34 @@ crossings: netlists
 	        line = line (i > 1 ? "," : "") " " f[i] " = " v[f[i]]}; print line}' $$log || status=1; \
 	  done; \
 	done; exit $$status
+
+# ---- model, logic, flow and the datasheet's runs (outside CI; results recorded) ----
+.PHONY: offset agree-tt sndr-sweep flow logic plots
+
+# the residual offset on the schematic slice, 30 seeds a corner
+offset: netlists
+	$(call budget-samples,offset,residual_mv)
+
+# the agree bench at tt, kept for the datasheet's transfer curve and phase plot
+agree-tt: netlists cosim
+	@mkdir -p build/budget
+	signoff sim signoff/flash.toml agree --corner tt --out build/budget/agree_tt
+
+sndr-sweep: netlists
+	@mkdir -p build/budget
+	@status=0; for c in $(BUDGET_CORNERS); do \
+	  signoff sim signoff/flash.toml sndr_sweep --corner $$c --out build/budget/sndr_sweep_$$c \
+	    > build/budget/sndr_sweep_$$c.log 2>&1 || status=1; \
+	  grep -h '^sweep:' build/budget/sndr_sweep_$$c/spec/sndr_sweep/$$c/command.log || status=1; \
+	done; exit $$status
+
+flow:
+	tclsh flow/run.tcl build/flow
+
+logic:
+	tclsh tests/logic/logic.tcl build/logic
+
+# the datasheet's plots from the runs above
+plots:
+	tclsh tcl/results.tcl build/results
+	tclsh tcl/plots.tcl build/results doc

@@ -161,7 +161,7 @@ proc fit::track {path vdd} {
     variable track_levels
     variable track_slope
     set wave [waveform $path]
-    foreach name {v(vins) v(clk) v(aze) v(lat) v(clkd) v(qd1)} {
+    foreach name {v(vins) v(clk) v(aze) v(lat) v(clkd) v(qd5)} {
         if {![dict exists $wave $name]} {
             error "fit: $path: no column $name"
         }
@@ -184,7 +184,7 @@ proc fit::track {path vdd} {
     set sample [lindex $instants 3]
     set lat [first_after [crossings $time [dict get $wave v(lat)] $half rise] $sample "lat rise"]
     set clkd [first_after [crossings $time [dict get $wave v(clkd)] $half rise] $edge "clkd rise"]
-    set q [first_after [crossings $time [dict get $wave v(qd1)] $half rise] $lat "q rise of slice 1"]
+    set q [first_after [crossings $time [dict get $wave v(qd5)] $half rise] $lat "q rise of slice 5"]
     set result [dict create \
         t_sample [expr {$sample - $edge}] \
         t_cmp [expr {$lat - $sample}] \

@@ -22,19 +22,31 @@ proc model_run::compile {folder} {
     return $image
 }
 
-# One model run; options are the testbench's plusargs without the plus sign.
-proc model_run::run {image params record options} {
-    set arguments [list +params=$params +record=$record]
-    foreach {name value} $options {
-        lappend arguments +$name=$value
+# Model runs side by side, one vvp each; a job is {params record options}, where the
+# options are the testbench's plusargs without the plus sign.
+proc model_run::run {image jobs} {
+    set channels {}
+    foreach job $jobs {
+        lassign $job params record options
+        set arguments [list +params=$params +record=$record]
+        foreach {name value} $options {
+            lappend arguments +$name=$value
+        }
+        file delete $record
+        lappend channels $params $record [open |[list vvp -n $image {*}$arguments 2>@1] r]
     }
-    if {[catch {exec vvp -n $image {*}$arguments 2>@1} message]} {
-        error "model: vvp failed on $params: $message"
+    set failed {}
+    foreach {params record channel} $channels {
+        set output [read $channel]
+        if {[catch {close $channel} message]} {
+            lappend failed "$params: [string trim $output] $message"
+        } elseif {![file exists $record]} {
+            lappend failed "$params: no record written"
+        }
     }
-    if {![file exists $record]} {
-        error "model: no record written by $image for $params"
+    if {[llength $failed]} {
+        error "model: vvp failed on [join $failed {; }]"
     }
-    return $record
 }
 
 # The fitted parameters with each threshold moved by a normal draw of the given sigma

@@ -11,7 +11,7 @@ set cases [file join $here cases]
 # level tracks the source while az is high and holds otherwise, restarting from a
 # fixed plate level at each az rise, as the bottom plates restart from their taps.
 # Edges sit at known times after each clock rise at 0.2 ns + (k - 1) 4 ns: sampling
-# 2.5 ns, lat 3.4 ns, clkd 1.0 ns, and slice 1's q 0.25 ns after lat in conversion 4.
+# 2.5 ns, lat 3.4 ns, clkd 1.0 ns, and slice 5's q 0.25 ns after lat in conversion 4.
 proc synthetic_track {path taus} {
     set period 4e-9
     set step 2e-12
@@ -20,7 +20,7 @@ proc synthetic_track {path taus} {
     set ramps {0 0 1 0 1 0 1}
     set starts {0.6 0.38 0.38 0.6 0.6 0.82 0.82}
     set channel [open $path w]
-    puts $channel "time v(vins) v(clk) v(aze) v(lat) v(clkd) v(qd1) v(xd1.xp) v(xs8.xp) v(xd15.xp)"
+    puts $channel "time v(vins) v(clk) v(aze) v(lat) v(clkd) v(qd5) v(xd1.xp) v(xs8.xp) v(xd15.xp)"
     set plate 0.6
     set count [expr {int(7 * $period / $step)}]
     for {set i 0} {$i <= $count} {incr i} {

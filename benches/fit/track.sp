@@ -19,12 +19,12 @@ Vvin vins 0 PWL(0 0.6
 + {7*tclk - 0.25n} 0.6)
 Rvin vins vin 50
 
-.save v(vins) v(clk) v(aze) v(lat) v(clkd) v(qd1) v(xd1.xp) v(xs8.xp) v(xd15.xp)
+.save v(vins) v(clk) v(az) v(aze) v(cmp) v(lat) v(clkd) v(qd5) v(xd1.xp) v(xs8.xp) v(xd15.xp)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 5p 29n 0 10p
-wrdata track.dat v(vins) v(clk) v(aze) v(lat) v(clkd) v(qd1) v(xd1.xp) v(xs8.xp) v(xd15.xp)
+wrdata track.dat v(vins) v(clk) v(az) v(aze) v(cmp) v(lat) v(clkd) v(qd5) v(xd1.xp) v(xs8.xp) v(xd15.xp)
 .endc
 .end
