@@ -3,9 +3,10 @@ current_design flash4_enc
 
 create_clock -name clk -period 4.0 [get_ports clk]
 
-# The slices' SR latches take their decision in lat, which falls 0.22 to 0.35 ns
-# before the next clk rise: t is budgeted to settle 3.5 ns after a clk rise and
-# holds at least 1.0 ns after it, since the next decision starts in clock-low.
+# The encoder's clock is the converter's clkd. The SR latches' outputs settle 2.7 to
+# 3.3 ns after a clkd rise (ff_hot to ss_cold: the model fit's sampling instant, compare
+# time and decision time, less clkd's delay), budgeted here at 3.5 ns; they change no
+# earlier than 2.7 ns after it, held here to 1.0 ns.
 set_input_delay -clock clk -max 3.5 [get_ports {t[*]}]
 set_input_delay -clock clk -min 1.0 [get_ports {t[*]}]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {t[*]}]

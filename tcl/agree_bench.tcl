@@ -41,8 +41,9 @@ proc agree_run {folder} {
     set levels_model [adc_metrics::transition_levels [dict get $modelled vin] [dict get $modelled code]]
     set k 1
     foreach a $levels_transistors b $levels_model {
+        set difference [expr {round(($b - $a) / $lsb * 1e6) / 1e6}]
         puts [format "agree: edge %2d transistors %.5f V model %.5f V difference %+.3f LSB" \
-            $k $a $b [expr {($b - $a) / $lsb}]]
+            $k $a $b $difference]
         incr k
     }
     set worst [adc_metrics::worst_edge $levels_model $levels_transistors]

@@ -88,24 +88,39 @@ are in the Error budget and Crossings (`doc/`).
 
 ## Set up and run
 
-Needed tools: ngspice 45 with d_cosim, xschem, Verilator, make, Magic, netgen, KLayout
-(with its Python module in `$PYTHON_EXE`, for the resistors' PCells), the IHP SG13G2 kit
-under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only `SIGNOFF PASS`, the last
-line of `signoff run`, is signed off.
+Needed tools: ngspice 45 with d_cosim, xschem, Verilator, Icarus Verilog 13 (the model
+and the encoder's benches), tclsh 8.6 with tcltest (the measurement code, the fit and the
+flow scripts), make, Magic, netgen, KLayout (with its Python module in `$PYTHON_EXE`, for
+the resistors' PCells), the stock OpenROAD flow under `$FLOW_HOME` (OpenROAD and Yosys on
+PATH), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
+command. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off.
 
 The main job, a staircase conversion at the typical corner:
 
     make netlists cosim && make bench B=staircase C=tt
 
-The tests (what CI runs: the d_cosim vector deck, the known-answer cases of the loop-gain
-measurement, the slice's layout, and `signoff run` on each configuration in `signoff/`:
-the converter's flash.toml and the drawn slice's slice.toml):
+The project's own tests (the d_cosim vector deck, the known-answer cases of the loop-gain
+and knee measurements, and the tcltest suite of the measurement code, the fit, the ramp
+reader and the flow's report reader), ending in the count of passed and failed tests:
 
     make test
 
+The sign-off, `signoff run` on each configuration in `signoff/` (the converter's
+flash.toml and the drawn slice's slice.toml):
+
+    make signoff
+
+CI runs both, as `make check`.
+
+Outside CI: `make flow` (the encoder through the stock flow), `make logic`, `make
+agree-tt`, `make sndr-sweep`, `make offset` (30 seeds a corner) and `make plots` (the
+datasheet's plots from those runs, with gnuplot, which the script installs from Debian's
+packages when it is missing).
+
 ## Documents
 
+`doc/datasheet.md` (the IP for its users: pins, conditions, timing, results and plots),
 `doc/error-budget.md` (the budget and the bench that fills each line),
-`doc/design_review.rst` (the review findings R1 to R26, their fixes, tests and state),
+`doc/design_review.rst` (the review findings R1 to R29, their fixes, tests and state),
 `doc/failures.md` (design failures, cause and fix), `doc/ci-times.md` (bench times and
-simulator options).
+simulator options), `doc/crossings.md` (the blocks at the crossing corners).

@@ -221,3 +221,11 @@ Each design failure met, its cause and its fix (or its state where the fix is st
     larger current) and the two decisions at the ends still wrong. Not kept. The
     low-supply gain needs headroom that the resistive load with bleeds does not leave
     (R2), which is the same margin that the drawn load takes (item 24).
+
+26. **The model fit timed the decision on a slice that did not toggle.** The fit's track
+    deck first read the decision time on slice 1's q in its fourth conversion. With VIN at
+    0.4 V and then 0.6 V in the third and fourth conversions, both above threshold 1, q
+    did not move at ss_cold and the fit stopped ("no q rise of slice 1"); at tt it had
+    passed only because the third conversion, on a rising ramp near the threshold, decided 0. Fix: the decision time is read on slice 5, whose threshold (0.506 V)
+    lies between the two inputs, so it rises in the fourth conversion at every corner.
+

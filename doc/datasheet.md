@@ -1,0 +1,150 @@
+# hadal-flash datasheet
+
+hadal-flash is a 4-bit, 250 MS/s flash ADC channel for IHP SG13G2 at 1.2 V, made for
+the adaptive equaliser of an optical-link receiver. It converts a single-ended input of
+0.35 to 0.85 V, driven through 50 ohm, into a binary code every clock cycle. Each of its
+15 comparators is auto-zeroed once per conversion by input offset storage: the input
+capacitors hold the preamplifier's offset during auto-zero and then act as the
+sample-and-hold. A reference ladder of 16 rppd segments sets the thresholds, and a
+SystemVerilog encoder with bubble correction turns the thermometer code into binary.
+
+## Block diagram
+
+```
+ VIN (50 ohm) --+-- bootstrap (one gate driver for all 15 VIN switches)
+                |
+ VREFP -[seg16]- tap15 -[slice 15]- ... - tap1 -[slice 1]-[seg1 inside slice 1]- VREFN
+                  every slice: C+ and C- with their switches, preamp, StrongARM,
+                  SR latch and its own ladder segment
+ CLK -> clkgen -> az/aze/cmp/lat/clkd -> 15 slices and the encoder
+ IBIAS (50 uA) -> biastree -> 15 tail currents + 15 bleed currents
+ q[15:1], clkd -> flash4_enc (3-input majority, one-hot, quasi-gray ROM, binary) -> D[3:0]
+```
+
+The analog top is `flash4` (spice/flash4.spice); the encoder is `flash4_enc`
+(rtl/flash4_enc.sv). Threshold k sits at VREFN + k LSB (k = 1 to 15), and the quantiser
+truncates: code k spans k to k + 1 LSB above VREFN.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| VIN | analog in | input, 0.35 to 0.85 V, from a 50 ohm source |
+| VREFP | analog in | top reference, 0.85 V (about 2 mA through the ladder) |
+| VREFN | analog in | bottom reference, 0.35 V |
+| IBIAS | analog in | bias current, 50 uA into the pin |
+| CLK | digital in | conversion clock, 250 MHz, rail to rail |
+| RST_N | digital in | encoder reset, asynchronous, active low |
+| D[3:0] | digital out | output code, registered on clkd |
+| VDD | supply | 1.2 V nominal |
+| VSS | supply | ground |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply VDD | 1.14 | 1.2 | 1.26 | V |
+| temperature | -40 | 27 | 105 | C |
+| input range | 0.35 | | 0.85 | V |
+| source impedance | | 50 | | ohm |
+| VREFP, VREFN | | 0.85, 0.35 | | V |
+| IBIAS | | 50 | | uA |
+| clock | | 250 | | MHz |
+| LSB | | 31.25 | | mV |
+
+## Timing
+
+Each conversion starts at a rising CLK edge. The clock generator makes the phases from
+it: auto-zero (az, with aze ending slightly earlier), compare (cmp) with the latch strobe
+(lat) in its last part, and clkd, the encoder's clock. The sampling instant is the fall
+of aze, when the preamp's feedback opens and the charge on C+ and C- is frozen. The
+thermometer code is valid on the SR latches shortly after lat rises, and the encoder
+registers it on the next clkd rise. Sample n is on D from the second clkd rise after its
+sampling instant, one exact latency in the RTL, the model, the benches and this sheet.
+
+![phases](phases.png)
+
+Phase times after the rising CLK edge at the pin, from the fit's track deck (schematic,
+column of 15 slices, `signoff sim signoff/flash.toml model`, run of the model bench at
+each corner at commit 0041234):
+
+| time | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| sampling instant (aze falls) | 2.36 ns | 2.50 ns | 2.27 ns |
+| sampling instant to lat | 1.11 ns | 1.48 ns | 0.87 ns |
+| lat to q valid | 0.21 ns | 0.28 ns | 0.17 ns |
+| clkd rise | 0.75 ns | 1.00 ns | 0.60 ns |
+| input lag (held sample behind a moving VIN) at 0.4 / 0.6 / 0.8 V | 194 / 147 / 148 ps | 245 / 134 / 127 ps | 176 / 148 / 150 ps |
+
+## Results
+
+Every figure names its source (schematic, model or extracted layout) and the run that
+made it. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, wcs passives), ff_hot
+(ff, 1.26 V, 105 C, bcs passives).
+
+RESULTS_TABLE
+
+## Offset before and after auto-zero
+
+Only the figure after auto-zero binds. Before auto-zero, the preamp and the latch
+together show an input offset of sigma 2.67 mV (tt), 2.58 mV (ss_cold) and 3.01 mV
+(ff_hot) at the preamp gates (`make offset-open`, schematic, seeds 1 to 30, circuit of
+2c02826). After auto-zero the residual threshold error of the slice at tap 8 is the
+figure below (`make offset`, schematic, 30 seeds a corner):
+
+OFFSET_TABLE
+
+![offset histogram](offset_histogram.png)
+
+The residual offset is met at tt and missed at ss_cold and ff_hot, where the latch's own
+offset reaches the decision through a preamp that has only about three times the input at
+lat (alpha about 0.5). It stays open in the project's list of open items with its three
+recorded attempts.
+
+## Dynamic performance
+
+The model (`model/flash4_model.sv`, real-number SystemVerilog in Icarus) takes its
+parameters from block simulations at each corner: the ladder's taps (DC of flash4), the
+slice's threshold at taps 1, 8 and 15 in the converter's column (interpolated between),
+the preamp's gain, input divider and settling, the input lag at three levels, and the
+phase times. SNDR comes from a four-parameter sine fit (IEEE 1241) of a coherent
+-0.5 dBFS sine, N = 4096 samples, 409 cycles (24.96 MHz, near fs/10) and 2039 cycles
+(124.45 MHz, near fs/2), with random threshold offsets of sigma 8 mV / 3 (the
+specification's residual-offset limit) on five fixed seeds; the worst seed is quoted.
+A 4-bit quantiser with ideal thresholds gives about 25.8 dB for such a sine.
+
+SNDR_TABLE
+
+![SNDR against input frequency](sndr_frequency.png)
+
+The model holds no memory from one conversion to the next. The transistor benches show
+that a full-scale step moves VIN, C+'s plate and the taps by 1 to 7 mV at the next
+sampling instant (Error budget, kickback line), so the model's figure near fs/2, where
+successive samples are far apart, is optimistic by that much of threshold error.
+
+## Static linearity
+
+DNL_TABLE
+
+![transfer curve](transfer.png)
+
+## Layout of the slice
+
+The comparator slice is drawn in Magic (layout/, one block a file), 84.2 x 21.64 um
+(1822 um2), one ladder pitch tall so that 15 slices stack tap to tap. It is clean in DRC
+and matched in LVS (`signoff run signoff/slice.toml`). On its extraction (capacitance
+only) the 4 mV overdrive row is met at tt and missed at ss_cold and ff_hot, so every
+figure of this sheet still comes from the schematic slice. The slice is being drawn again
+after the comparator's redesign.
+
+![slice layout](slice_layout.png)
+
+## Encoder
+
+`flash4_enc` registers the thermometer code, replaces each bit by the majority of itself
+and its two neighbours, finds the transition, and reads a modified quasi-gray ROM that is
+converted to binary (Baiying Yu, "High speed data converter techniques", sections 5.1 and
+5.2.1). A bubble that survives the vote gives the binary of the OR of two quasi-gray
+words, so the code stays near the right one.
+
+ENCODER_TABLE
