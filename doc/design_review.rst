@@ -112,9 +112,13 @@ Architecture (R1 to R14)
    * - R13
      - ``agree`` with random model offsets passes or fails by seed.
      - binding row
-     - Offsets at zero in ``agree``.
-     - ``agree`` (later work)
-     - open, later work
+     - Offsets at zero in ``agree``; the SNDR rows keep them (sigma 8 mV / 3, five
+       fixed seeds).
+     - ``agree`` at tt, ss_cold and ff_hot in CI (model_agreement): 0.125 LSB at
+       ss_cold, one ramp step (``signoff sim`` at 0041234 with the agree bench)
+     - done; the planted 0.3 LSB threshold shift in the model was not built: the edge
+       code's own tests (a shifted edge found at its place and size, the worst edge
+       picked in both orders) cover the comparison, not the whole bench
    * - R14
      - CI time did not close.
      - CI

@@ -8,7 +8,7 @@ layout yet.
 
 | item | budget | filled in by | figure now |
 |---|---|---|---|
-| quantisation | ideal SNDR about 25.8 dB at -0.5 dBFS (a coherent sine through 15 ideal thresholds) | model, ideal thresholds | model not built |
+| quantisation | ideal SNDR about 25.8 dB at -0.5 dBFS (a coherent sine through 15 ideal thresholds) | the tcltest case of the sine fit (an ideally quantised coherent sine) and the model | 25.84 dB computed from the quantised record itself, 25.89 dB from the four-parameter fit (`make test`); the model with each corner's fitted thresholds and offsets of sigma 8 mV / 3 reads 25.65, 25.48, 25.71 dB near fs/10 at tt, ss_cold, ff_hot, worst of five seeds (`signoff sim signoff/flash.toml model`, schematic fit) |
 | residual offset after auto-zero | abs(mean) + 3 sigma <= 8 mV (row); aim 6 mV | `offset`, slice at tap 8, 30 seeds at tt, ss_cold and ff_hot | 5.71 mV at tt (mean -1.30, sigma 1.47), 9.48 mV at ss_cold (mean -0.20, sigma 3.09), 10.03 mV at ff_hot (mean -1.77, sigma 2.75), all 90 seeds valid; CI at 7ec5e04 (the same figures as `signoff sim offset --samples 30` at 297175a) |
 | of which: preamp offset / (alpha (1 + A)) | sigma <= 1.0 mV | `offset` raw_mv with `az_op` alpha and gain; `make offset-open` | stored offset (preamp offset times A / (1 + A), read 0.2 ns before aze falls) sigma 1.80 mV (tt), 1.86 mV (ss_cold), 1.74 mV (ff_hot), same runs as above; referred through alpha (1 + A) = 4.9, 4.5, 4.0 (alpha and gain from `az_op`): 0.37, 0.41, 0.43 mV. Preamp plus latch without auto-zero at the preamp gates (`make offset-open`, seeds 1 to 30 on its own netlist, circuit of 2c02826 before the common-mode feedback): mean 0.64, sigma 2.67 mV (tt); 0.68, 2.58 mV (ss_cold); 0.53, 3.01 mV (ff_hot) |
 | of which: latch offset / (alpha A) | sigma <= 1.2 mV | `make latch-offset` (StrongARM and SR latch driven by a real preamp, 30 seeds) | at the StrongARM input, the threshold farther from zero of the two after q = 0 and q = 1: sigma 4.53 mV (tt), 4.53 mV (ss_cold), 6.92 mV (ff_hot); through alpha A settled (4.4, 4.1, 3.5): 1.03, 1.11, 2.0 mV, and more at lat where the preamp has not settled (about 3 mV per mV of input at ss_cold, `offset` logs); the threshold moves 0.6 to 2.3 mV with the previous decision. Run on the working tree during this round, before 7ec5e04 |
@@ -18,7 +18,7 @@ layout yet.
 | kickback: tap and VIN error at the aze edge (R5) | <= 2 mV | `make kickback` (fixture, VIN through VREFN, tap + 4 mV, VREFP, tap - 4 mV after three warm-up conversions, read where aze falls through VDD/2) | worst over the four conversions, tt / ss_cold / ff_hot: VIN 1.53 / 2.34 / 1.12 mV, C+ bottom plate 4.62 / 6.54 / 3.80 mV, tap 8 5.83 / 4.53 / 5.30 mV; over budget. The same figures from `make budget` of 06:15 UTC, 23 December 2026, and from the run on bb71217 after the CI run. Before the common-mode feedback (circuit of 2c02826): VIN 2.08 / 2.71 / 1.67 mV, plate 5.95 / 7.11 / 5.17 mV, tap 2.80 / 5.05 / 2.70 mV. Part of the plate and tap error is common to C+ and C-; the differential sample error is not yet formed. At taps 1 and 15 the same memory turns -4 mV and +4 mV decisions wrong at ss_cold and at five crossings (`make crossings`, the crossings record) |
 | sampling instant (R6) | <= 10 ps between slices, <= 20 ps over VIN at ss_cold | `make skew` (`skew`: flash4 at ss_cold, VIN ramping at 0.15 V/ns up and then down through 0.4 to 0.8 V across each sampling instant; tau of the held charge C+ (inp - xp) - C- (inn - xn) from the rising and falling lags) | VIN-to-held-charge delay 271 to 312 ps over the 15 slices and five levels; spread between slices at one VIN 32.7 ps (over budget), over VIN for one slice 20.0 ps (at the limit), over the slices 2, 5, 8, 11, 14 at the levels nearest their taps 23.6 ps. Of the delay, VIN to C+'s plate (switch and C+) is 105 to 126 ps over the 15 slices, rising with VIN at slices 1 and 8; at slices 1, 8 and 15 the preamp gates (inp - inn, the auto-zero loop absorbing C+'s ramp current) add 130 to 187 ps, least at slice 8, and C-'s plate (xn - tap) 35 to 49 ps at slice 8 against 8 to 12 ps at slices 1 and 15, where the tap switches conduct better (R1). aze is one net in the schematic: no aze skew. `make budget` of 06:15 UTC, 23 December 2026. Phase timing (`make clkgen-timing`, fixture, third conversion): aze leads az by 119, 150, 98 ps; gap 218, 285, 176 ps; cmp to lat 770, 1044, 596 ps; lat 1016, 668, 1244 ps (tt, ss_cold, ff_hot) |
 | noise (estimate from .noise and kT/C, not a transient figure) | <= 0.7 mV rms | `make noise` (`noise`: the preamp at its auto-zero level, loaded by the StrongARM in precharge, output noise 1 MHz to 100 GHz over its gain, counted twice (auto-zero stores one sample, the comparison adds another) and referred to VIN through alpha from an .ac; plus kT/C of C+ and C-, C from an .ac of one cap_cmim) | estimate at VIN 0.60 mV rms (tt), 0.48 mV (ss_cold), 0.75 mV (ff_hot, over budget); at the gates the preamp gives 210, 166, 267 uV rms, kT/C 201, 169, 238 uV each capacitor (C 102, 112, 92 fF), alpha 0.57. The crossings read 0.72 mV (ss_hot_bcs), 0.75 mV (ff_hot_low), 0.54 to 0.68 mV elsewhere (`signoff sim` of the crossings configuration). rppd makes noise: the preamp's load alone gives 0.999 of 4kTR at 100 MHz at each corner. `make budget` of 06:15 UTC, 23 December 2026 |
-| total, RSS of 3-sigma terms | <= 9 mV | model | not yet from the model. The lines above at ff_hot, the worst corner of the residual offset: residual 10.03 mV (abs(mean) + 3 sigma), ladder 0.93 mV, kickback at VIN 1.12 mV, 3 x noise 2.25 mV give 10.4 mV by RSS (ss_cold: 9.9 mV), over budget; the residual alone is over |
+| total, RSS of 3-sigma terms | <= 9 mV | model | the model carries the residual offset at the row's limit (sigma 8 mV / 3) on top of each corner's fitted ladder and slice thresholds, and reads at least 25.48 dB near fs/10 (above). The lines above at ff_hot, the worst corner of the residual offset: residual 10.03 mV (abs(mean) + 3 sigma), ladder 0.93 mV, kickback at VIN 1.12 mV, 3 x noise 2.25 mV give 10.4 mV by RSS (ss_cold: 9.9 mV), over budget; the residual alone is over. The model has no memory from one conversion to the next, so kickback is not in its figure |
 
 ## Start-up
 
