@@ -301,18 +301,24 @@ crossings: netlists
 # ---- model, logic, flow and the datasheet's runs (outside CI; results recorded) ----
 .PHONY: offset agree-tt sndr-sweep flow logic plots
 
+# the commit that a run starts from, kept beside its folder (signoff sim empties the
+# folder) for the datasheet's plots
+stamp = mkdir -p build/budget && { git rev-parse --short HEAD | tr -d '\n'; git diff --quiet HEAD || printf ' with uncommitted changes'; echo; } > $(1).commit
+
 # the residual offset on the schematic slice, 30 seeds a corner
 offset: netlists
+	@for c in $(BUDGET_CORNERS); do $(call stamp,build/budget/offset_$$c); done
 	$(call budget-samples,offset,residual_mv)
 
 # the agree bench at tt, kept for the datasheet's transfer curve and phase plot
 agree-tt: netlists cosim
-	@mkdir -p build/budget
+	@$(call stamp,build/budget/agree_tt)
 	signoff sim signoff/flash.toml agree --corner tt --out build/budget/agree_tt
 
 sndr-sweep: netlists
 	@mkdir -p build/budget
 	@status=0; for c in $(BUDGET_CORNERS); do \
+	  $(call stamp,build/budget/sndr_sweep_$$c); \
 	  signoff sim signoff/flash.toml sndr_sweep --corner $$c --out build/budget/sndr_sweep_$$c \
 	    > build/budget/sndr_sweep_$$c.log 2>&1 || status=1; \
 	  grep -h '^sweep:' build/budget/sndr_sweep_$$c/spec/sndr_sweep/$$c/command.log || status=1; \

@@ -31,14 +31,18 @@ if {[llength $argv] != 1} {
 }
 set out [lindex $argv 0]
 file mkdir $out
-set commit [exec git -C $root rev-parse --short HEAD]
-if {[exec git -C $root status --porcelain --untracked-files=no] ne ""} {
-    append commit " with uncommitted changes"
+# the commit that each run started from, written beside its folder by its make target
+proc commit_of {run} {
+    set text [string trim [slurp $run.commit]]
+    if {![regexp {^[0-9a-f]{7,}( with uncommitted changes)?$} $text]} {
+        fail "$run.commit: \"$text\" names no commit"
+    }
+    return $text
 }
 
 # transfer curves and phases: the agree bench at tt
 set agree [file join $runs agree_tt spec agree tt]
-set origin "make agree-tt (signoff sim signoff/flash.toml agree --corner tt) at $commit"
+set origin "make agree-tt (signoff sim signoff/flash.toml agree --corner tt) at [commit_of [file join $runs agree_tt]]"
 spill [file join $out transfer_transistors.rec] \
     "# run: $origin, flash4 on the schematic\n[slurp [file join $agree transistors.rec]]"
 spill [file join $out transfer_model.rec] \
@@ -67,7 +71,11 @@ foreach line [lrange $lines 1 end] {
 spill [file join $out phases.dat] $phases
 
 # SNDR against input frequency
-set csv "# run: make sndr-sweep (signoff sim signoff/flash.toml sndr_sweep) at $commit, flash4_model with each corner's fit, worst of five offset seeds\ncorner,fin_hz,sndr_db\n"
+set commits {}
+foreach corner $corners {
+    lappend commits [commit_of [file join $runs sndr_sweep_$corner]]
+}
+set csv "# run: make sndr-sweep (signoff sim signoff/flash.toml sndr_sweep) at [join [lsort -unique $commits] {, }], flash4_model with each corner's fit, worst of five offset seeds\ncorner,fin_hz,sndr_db\n"
 foreach corner $corners {
     set log [file join $runs sndr_sweep_$corner spec sndr_sweep $corner command.log]
     set points 0
@@ -88,7 +96,7 @@ spill [file join $out sndr_sweep.csv] $csv
 
 # residual offset over the 30 seeds
 foreach corner $corners {
-    set text "# run: make offset (signoff sim signoff/flash.toml offset --corner $corner --samples 30) at $commit, slice on the schematic\n"
+    set text "# run: make offset (signoff sim signoff/flash.toml offset --corner $corner --samples 30) at [commit_of [file join $runs offset_$corner]], slice on the schematic\n"
     set found 0
     foreach log [lsort -dictionary [glob -nocomplain [file join $runs offset_$corner spec offset ${corner}_sample_* run.log]]] {
         regexp {_sample_([0-9]+)$} [file dirname $log] -> seed
