@@ -115,7 +115,7 @@ Architecture (R1 to R14)
      - Offsets at zero in ``agree``; the SNDR rows keep them (sigma 8 mV / 3, five
        fixed seeds).
      - ``agree`` at tt, ss_cold and ff_hot in CI (model_agreement): 0.125 LSB at
-       ss_cold, one ramp step (``signoff sim`` at 0041234 with the agree bench)
+       ss_cold and ff_hot, 0 at tt, one ramp step (CI at 24e9f32)
      - done; the planted 0.3 LSB threshold shift in the model was not built: the edge
        code's own tests (a shifted edge found at its place and size, the worst edge
        picked in both orders) cover the comparison, not the whole bench

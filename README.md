@@ -8,7 +8,10 @@ preamplifier's offset and are the sample-and-hold.
 
 The whole converter runs on transistors and converts the staircase right at every corner,
 and each comparator decides a 4 mV overdrive right after a full-scale conversion at every
-corner. The residual offset is met at tt and still open at ss_cold and ff_hot (see the
+corner. A real-number model fitted from the transistors at each corner gives an SNDR of
+25.5 dB or more near fs/10 and agrees with the transistors on every code edge within one
+ramp step (1/8 LSB); the encoder passes its self-checking bench and reset test and goes
+through the stock OpenROAD flow with no violation and positive slack. The residual offset is met at tt and still open at ss_cold and ff_hot (see the
 table below and `signoff/pending`).
 
 ## Block diagram
@@ -33,10 +36,14 @@ common-mode feedback through the tail that settles auto-zero after a full-scale 
 
 ## Results
 
-Schematic figures (no block is drawn yet), from the `signoff run` of CI on a clean clone
-at commit 7ec5e04 (and at bb71217 and at 2ca102b, the latest CI run, with the same figures)
-unless the run column says otherwise. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, wcs passives), ff_hot
-(ff, 1.26 V, 105 C, bcs passives).
+The datasheet (`doc/datasheet.md`) gives the results for users of the IP, with its plots.
+The table below is the designers' view. Transistor figures are schematic figures (the
+converter's benches still simulate the schematic slice), from the `signoff run` of CI on a
+clean clone at commit 24e9f32, which reproduced the figures of the earlier CI runs at
+7ec5e04, bb71217 and 2ca102b, unless the run column says otherwise. Model figures come
+from `flash4_model` with the parameters fitted at each corner in the same run. Corners:
+tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, wcs passives), ff_hot (ff, 1.26 V, 105 C,
+bcs passives).
 
 | figure | tt | ss_cold | ff_hot | limit | run |
 |---|---|---|---|---|---|
@@ -49,14 +56,21 @@ unless the run column says otherwise. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.
 | tail Vds minus Vdsat | 137 mV | 90 mV | 184 mV | 0 | `az_op` |
 | input divider alpha | 0.54 | 0.46 | 0.54 | aim 0.85 | `az_op` |
 | preamp settling at lat, input-referred | -1.5 mV | -3.7 mV | -2.2 mV | aim 1 mV | `az_op` |
-| residual offset, abs(mean) + 3 sigma, 30 seeds | 5.71 mV | 9.48 mV | 10.03 mV | 8 mV | `offset` (mean -1.30, -0.20, -1.77 mV; sigma 1.47, 3.09, 2.75 mV; every sample valid) |
-| offset stored on the capacitors in az, sigma, same seeds | 1.80 mV | 1.86 mV | 1.74 mV | datasheet | `offset` raw_mv (preamp offset times A / (1 + A)) |
+| residual offset, abs(mean) + 3 sigma, 30 seeds | 5.71 mV | 9.48 mV | 10.03 mV | 8 mV | `make offset` at 3ec25a4 and 9da2a9e, and CI at 7ec5e04 (mean -1.30, -0.20, -1.77 mV; sigma 1.47, 3.09, 2.75 mV; every sample valid) |
+| offset stored on the capacitors in az, sigma, same seeds | 1.80 mV | 1.86 mV | 1.74 mV | datasheet | `make offset` raw_mv (preamp offset times A / (1 + A)) |
 | preamp and latch offset without auto-zero, at the preamp gates, sigma | 2.67 mV | 2.58 mV | 3.01 mV | datasheet | `make offset-open`, seeds 1 to 30 on its own netlist, circuit of 2c02826 |
 | no-mismatch residual | -1.40 mV | -0.08 mV | -1.54 mV | aim +/-1 mV | `offset` with no mismatch, signoff sim at b3c8237 and 297175a |
 | encoder through d_cosim, 52 known vectors with bubbles | 0 mismatches | | | | `make enc-vectors` (Verilator) |
+| SNDR near fs/10, -0.5 dBFS, worst of five offset seeds | 25.65 dB | 25.48 dB | 25.71 dB | 23 dB | `model` (model) |
+| SNDR near fs/2 (stretch) | 25.28 dB | 24.24 dB | 25.52 dB | 22 dB | `model` (model) |
+| model against transistors, largest code-edge difference | 0 LSB | 0.125 LSB | 0.125 LSB | 0.3 LSB | `agree` (ramp of 1/8 LSB a conversion) |
+| encoder bench in Icarus, failed checks of 2001 | 0 | | | 0 | `logic` |
+| output bits unknown in reset | 0 | | | 0 | `logic` |
+| encoder layout, violations after routing | 0 | | | 0 | `flow` (stock OpenROAD flow) |
+| encoder layout, worst setup and hold slack, slow and fast corners, 5% derate | 0.425 ns, 0.271 ns | | | 0 | `flow` |
 
 Rows kept from the crossings (`make crossings`, schematic), both missed and pending
-(figures from the CI run at 2ca102b): preamp_gain_low_supply, the gain at ff_hot with
+(figures from the CI runs at 2ca102b and 24e9f32): preamp_gain_low_supply, the gain at ff_hot with
 1.14 V (5.78 against 6), and overdrive_ends, the slice at taps 1 and 15 (one wrong
 decision at tap 1 at tt and ss_cold and one at tap 15 at ss_cold; right at ff_hot). The crossings and the error budget's benches are recorded in
 `doc/crossings.md` and `doc/error-budget.md`.

@@ -1,37 +1,39 @@
 # CI times
 
-The whole `.ci/run` took 2372 s (39.5 min of wall time, 279 CPU minutes) on a clean
-clone with an empty HOME, on 8 cores, at commit 2ca102b (the final run of this round,
-whose table this is). A second clean-clone run at 0d1be06 (documents only since 2ca102b),
-with CI=true and an empty HOME, took 2125 s with the same verdicts. It now also builds the slice's layout and runs `signoff run
-signoff/slice.toml` (DRC, LVS, extraction, the overdrive row on the extracted slice, the
-layout fault) after `signoff/flash.toml`. The project's budget is 30 minutes, never above
-60; CI stops at 120. The run is over the 30-minute aim: the offset samples are 64% of the
-CPU time; eight offset cycles instead of ten remain the obvious place to save time.
+The whole `.ci/run` took 1377 s (23.0 min of wall time, 126 CPU minutes) on a clean
+clone with an empty HOME, on 8 cores with no other work running, at commit 24e9f32.
+`make check` builds the netlists, the co-simulation library and the slice's layout,
+runs the project's own tests (73 tcltest cases, the d_cosim vector deck and the
+known-answer cases, together under a minute), and then `signoff run` on flash.toml (spec
+1051 s, faults 195 s) and on slice.toml (DRC, LVS, extraction, the extracted slice's
+overdrive 116 s, the layout fault). The residual offset moved to the drawn slice's
+configuration, which has no offset bench yet, so its 90 samples (70 % of the earlier CI's
+CPU time) no longer run in CI; `make offset` runs them outside CI.
 
-Each bench's time below is one ngspice run under that load, read from its run folder
-(the log's last write less the command file's). The offset bench runs once a sample.
+Each bench's time below is one run, read from its run folder (the log's last write less
+the command file's). The model and agree commands run their fit's six ngspice decks side
+by side (the ladder, the input lag and phases, the preamp, and the slice at taps 1, 8
+and 15), and the model runs its five seeds' Icarus runs side by side, so their CPU time
+is larger than their wall time.
 
 | bench | tt | ss_cold | ff_hot | runs | CPU share |
 |---|---|---|---|---|---|
-| staircase (68 conversions of flash4) | 1018 s | 975 s | 984 s | 3 | 49.6 min, 18 % |
-| offset (one ten-cycle transient a sample) | 132 s mean, 158 s max | 141 s, 189 s | 118 s, 133 s | 90 | 195.6 min, 70 % |
-| overdrive at tap 8 (seven conversions) | 88 s | 82 s | 90 s | 3 | 4.3 min |
-| overdrive at taps 1 and 15 (row overdrive_ends) | 99, 90 s | 96, 94 s | 92, 83 s | 6 | 5.5 min |
-| az_op | 65 s | 108 s | 78 s; 73 s at 1.14 V (row preamp_gain_low_supply) | 4 | 5.4 min |
-| az_loop | 12 s | 11 s | 8 s | 3 | 0.5 min |
-| fault preamp_load_half (az_op at three corners) | | | | 3 | 94 s of wall time |
-| slice: DRC, LVS, extraction | | | | 1 | 11 s, 2 s, 2 s |
-| slice: overdrive on the extracted slice | 225 s | 234 s | 218 s | 3 | 11.3 min |
-| slice: layout fault (make layout, LVS) | | | | 1 | 5 s of wall time |
+| agree (fit, 128 cycles of flash4, the model's ramp) | 903 s | 855 s | 727 s | 3 | about 55 min |
+| staircase (68 conversions of flash4) | 644 s | 630 s | 646 s | 3 | 32.0 min |
+| model (fit, ten 4096-sample model runs, a model ramp) | 288 s | 295 s | 286 s | 3 | about 18 min |
+| overdrive at taps 8, 1 and 15 | 36, 43, 40 s | 44, 40, 39 s | 37, 36, 36 s | 9 | 5.9 min |
+| az_op | 27 s | 80 s | 104 s; 52 s at 1.14 V | 4 | 4.4 min |
+| az_loop | 6 s | 5 s | 5 s | 3 | 0.3 min |
+| flow (stock OpenROAD flow, two cores) | 74 s | | | 1 | 2.5 min |
+| logic | 6 s | | | 1 | 0.1 min |
+| faults: ladder segment (model at three corners), encoder vote, preamp load (az_op at three corners) | | | | | 195 s of wall time |
+| slice: DRC, LVS, extraction | | | | 1 | 5 s, 1 s, 1 s |
+| slice: overdrive on the extracted slice | | | | 3 | 116 s of wall time |
 
-The extracted slice's overdrive runs 2.5 times as long as the schematic one (each of its 15
-slices carries 267 extracted capacitors). The converter's benches still
-simulate the schematic slice, so the time that extraction adds to them is not yet
-measured. The rest (netlists, the co-simulation library, the layout, the d_cosim vector
-deck and the known-answer cases) takes under two minutes. The budget benches and the
-crossings (`make budget`, `make budget-dev`, `make offset-open`, `make kickback`, `make
-crossings`) are not part of CI.
+The agree bench is the longest single run, 15 min at tt; its transistor ramp is one
+ngspice thread, and the fit runs beside it. Outside CI, `make offset` (30 samples a
+corner, about 130 s a sample), `make sndr-sweep` (about 3 min a corner), `make agree-tt`,
+the budget benches and the crossings run through `signoff sim`.
 
 ## Simulator options
 
@@ -45,6 +47,8 @@ configuration's gear with reltol 1e-4. The choice and what it moves:
 | az_op | trap, reltol 1e-3, 20 ps step cap | tt: gain 7.825 against 7.827, tail margin 168.7 against 171.7 mV; 73 s against 415 s (first-cut slice) |
 | overdrive | trap, reltol 1e-3, 10 ps step cap | not compared |
 | az_loop | trap for its short transient; the loop gain is an .ac analysis | not compared |
+| agree's transistor ramp | trap, reltol 1e-3, 10 ps step cap, as staircase | not compared |
+| the fit's decks | the offset and az_op decks keep their own options; the track deck trap, reltol 1e-3, 10 ps step cap; the ladder an operating point | not compared |
 
 The offset comparison is repeated on the repaired slice; the staircase, az_op and
 overdrive comparisons were run on the first-cut slice and are not repeated.

@@ -30,7 +30,7 @@ truncates: code k spans k to k + 1 LSB above VREFN.
 | pin | direction | description |
 |---|---|---|
 | VIN | analog in | input, 0.35 to 0.85 V, from a 50 ohm source |
-| VREFP | analog in | top reference, 0.85 V (about 2 mA through the ladder) |
+| VREFP | analog in | top reference, 0.85 V (about 0.3 mA through the ladder) |
 | VREFN | analog in | bottom reference, 0.35 V |
 | IBIAS | analog in | bias current, 50 uA into the pin |
 | CLK | digital in | conversion clock, 250 MHz, rail to rail |
@@ -65,8 +65,7 @@ sampling instant, one exact latency in the RTL, the model, the benches and this 
 ![phases](phases.png)
 
 Phase times after the rising CLK edge at the pin, from the fit's track deck (schematic,
-column of 15 slices, `signoff sim signoff/flash.toml model`, run of the model bench at
-each corner at commit 0041234):
+column of 15 slices), as the model bench read them in the CI run at commit 24e9f32:
 
 | time | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -82,7 +81,29 @@ Every figure names its source (schematic, model or extracted layout) and the run
 made it. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, wcs passives), ff_hot
 (ff, 1.26 V, 105 C, bcs passives).
 
-RESULTS_TABLE
+| figure | tt | ss_cold | ff_hot | limit | source and run |
+|---|---|---|---|---|---|
+| wrong codes on a 64-conversion mid-code staircase | 0 | 0 | 0 | 0 | schematic, `staircase`, CI |
+| power (supply, references, bias) | 5.24 mW | 4.66 mW | 5.78 mW | 9 mW at tt | schematic, `staircase`, CI |
+| wrong decisions on +/-4 mV after a full-scale cycle, slice at tap 8 | 0 | 0 | 0 | 0 | schematic, `overdrive`, CI |
+| the same at taps 1 and 15 | 1 (tap 1) | 1 at tap 1, 1 at tap 15 | 0 | 0 (open) | schematic, `overdrive` at taps 1 and 15, CI |
+| auto-zero loop phase margin | 94.9 deg | 85.4 deg | 95.4 deg | 60 deg | schematic, `az_loop`, CI |
+| preamp gain at the start of lat | 8.13 | 8.88 | 6.42 | 6 | schematic, `az_op`, CI |
+| preamp gain at 1.14 V | | | 5.78 | 6 (open) | schematic, `az_op` at vdd = 1.14, CI |
+| tail device Vds less Vdsat | 137 mV | 90 mV | 184 mV | 0 | schematic, `az_op`, CI |
+| residual offset, abs(mean) + 3 sigma, 30 seeds | 5.71 mV | 9.48 mV | 10.03 mV | 8 mV (open) | schematic, `make offset` |
+| SNDR, -0.5 dBFS near fs/10, worst of five seeds | 25.65 dB | 25.48 dB | 25.71 dB | 23 dB | model, `model`, CI |
+| SNDR, -0.5 dBFS near fs/2, worst of five seeds | 25.28 dB | 24.24 dB | 25.52 dB | 22 dB (stretch) | model, `model`, CI |
+| largest code-edge difference, model against transistors | 0 LSB | 0.125 LSB | 0.125 LSB | 0.3 LSB | model and schematic, `agree`, CI |
+| encoder bench, failed checks of 2001 | 0 | | | 0 | RTL in Icarus, `logic`, CI |
+| output bits unknown in reset, of 100 | 0 | | | 0 | RTL in Icarus, `logic`, CI |
+| encoder layout: violations after routing | 0 | | | 0 | stock OpenROAD flow, `flow`, CI |
+| encoder layout: worst setup and hold slack, slow and fast corners, 5% derate | 0.425 ns, 0.271 ns | | | 0 | stock OpenROAD flow, `flow`, CI |
+
+CI is the clean-clone `.ci/run` at commit 24e9f32 (`signoff run signoff/flash.toml`);
+`make offset` ran on the same circuit (Offset before and after auto-zero). The
+agreement is read on a ramp of 1/8 LSB a conversion, so it comes in steps of 1/8 LSB:
+0.125 LSB is one ramp step.
 
 ## Offset before and after auto-zero
 
@@ -92,7 +113,17 @@ together show an input offset of sigma 2.67 mV (tt), 2.58 mV (ss_cold) and 3.01 
 2c02826). After auto-zero the residual threshold error of the slice at tap 8 is the
 figure below (`make offset`, schematic, 30 seeds a corner):
 
-OFFSET_TABLE
+| corner | mean | sigma | abs(mean) + 3 sigma | stored on the capacitors in auto-zero, sigma |
+|---|---|---|---|---|
+| tt | -1.30 mV | 1.47 mV | 5.71 mV | 1.80 mV |
+| ss_cold | -0.20 mV | 3.09 mV | 9.48 mV | 1.86 mV |
+| ff_hot | -1.77 mV | 2.75 mV | 10.03 mV | 1.74 mV |
+
+The stored offset is the preamp's offset times A / (1 + A), held on C+ and C- just
+before the sampling instant; the residual is what is left of the whole comparator's
+offset after auto-zero, read as the threshold of the slice at tap 8 by a bisection over
+ten conversions. Runs: `make offset` started at 3ec25a4 (tt, ss_cold) and 9da2a9e
+(ff_hot), with the slice and the benches of 4b2420d.
 
 ![offset histogram](offset_histogram.png)
 
@@ -113,7 +144,15 @@ phase times. SNDR comes from a four-parameter sine fit (IEEE 1241) of a coherent
 specification's residual-offset limit) on five fixed seeds; the worst seed is quoted.
 A 4-bit quantiser with ideal thresholds gives about 25.8 dB for such a sine.
 
-SNDR_TABLE
+| corner | near fs/10 (24.96 MHz) | near fs/2 (124.45 MHz) | ENOB near fs/10 |
+|---|---|---|---|
+| tt | 25.65 dB | 25.28 dB | 3.97 |
+| ss_cold | 25.48 dB | 24.24 dB | 3.94 |
+| ff_hot | 25.71 dB | 25.52 dB | 3.98 |
+
+Model figures from the CI run; the curve against frequency is `make sndr-sweep`. The
+SNDR falls with frequency most at ss_cold, where the input lag is 245 ps at 0.4 V and
+134 ps at 0.6 V: the lag that changes with VIN bends the held sine.
 
 ![SNDR against input frequency](sndr_frequency.png)
 
@@ -124,7 +163,20 @@ successive samples are far apart, is optimistic by that much of threshold error.
 
 ## Static linearity
 
-DNL_TABLE
+The model's ramp (1/16 LSB a conversion, first offset seed, so its thresholds carry
+random offsets of sigma 8 mV / 3) gives the largest DNL and INL below. They are model
+figures at the residual-offset limit, not a measured converter's, and are read to 1/16
+LSB.
+
+| corner | largest DNL | largest INL |
+|---|---|---|
+| tt | 0.31 LSB | 0.22 LSB |
+| ss_cold | 0.25 LSB | 0.16 LSB |
+| ff_hot | 0.31 LSB | 0.22 LSB |
+
+The transfer curve below is the converter on transistors and the model with the fit's
+parameters on the same slow ramp at tt (`make agree-tt`); with no mismatch in the
+transistors, the model's offsets are zero there.
 
 ![transfer curve](transfer.png)
 
@@ -147,4 +199,12 @@ converted to binary (Baiying Yu, "High speed data converter techniques", section
 5.2.1). A bubble that survives the vote gives the binary of the OR of two quasi-gray
 words, so the code stays near the right one.
 
-ENCODER_TABLE
+| figure | value | run |
+|---|---|---|
+| latency | sample n on D from the second clkd rise after its sampling instant | `staircase`, `logic` |
+| bubbles corrected | every single bubble, and double bubbles that leave one transition | `logic`, `make enc-vectors` |
+| cells after synthesis | 84 (19 flip-flops) | `make flow` |
+| die | 141 x 148 um (core 100.3 x 102.1 um, set by the power ring) | `make flow` |
+
+The encoder's thermometer inputs settle 2.7 to 3.3 ns after a clkd rise (the fit's phase
+times), and the flow's constraints take 3.5 ns.
