@@ -163,8 +163,9 @@ successive samples are far apart, is optimistic by that much of threshold error.
 
 ## Static linearity
 
-The model's ramp (1/16 LSB a conversion, first offset seed, so its thresholds carry
-random offsets of sigma 8 mV / 3) gives the largest DNL and INL below. They are model
+The model's ramp in the model bench (CI at 24e9f32; 1/16 LSB a conversion, first offset
+seed, so its thresholds carry random offsets of sigma 8 mV / 3) gives the largest DNL
+and INL below. They are model
 figures at the residual-offset limit, not a measured converter's, and are read to 1/16
 LSB.
 

@@ -8,7 +8,7 @@ layout yet.
 
 | item | budget | filled in by | figure now |
 |---|---|---|---|
-| quantisation | ideal SNDR about 25.8 dB at -0.5 dBFS (a coherent sine through 15 ideal thresholds) | the tcltest case of the sine fit (an ideally quantised coherent sine) and the model | 25.84 dB computed from the quantised record itself, 25.89 dB from the four-parameter fit (`make test`); the model with each corner's fitted thresholds and offsets of sigma 8 mV / 3 reads 25.65, 25.48, 25.71 dB near fs/10 at tt, ss_cold, ff_hot, worst of five seeds (`signoff sim signoff/flash.toml model`, schematic fit) |
+| quantisation | ideal SNDR about 25.8 dB at -0.5 dBFS (a coherent sine through 15 ideal thresholds) | the tcltest case of the sine fit (an ideally quantised coherent sine) and the model | 25.84 dB computed from the quantised record itself, 25.89 dB from the four-parameter fit (`make test`); the model with each corner's fitted thresholds and offsets of sigma 8 mV / 3 reads 25.65, 25.48, 25.71 dB near fs/10 at tt, ss_cold, ff_hot, worst of five seeds (the model bench in CI at 24e9f32, parameters fitted on the schematic) |
 | residual offset after auto-zero | abs(mean) + 3 sigma <= 8 mV (row); aim 6 mV | `offset`, slice at tap 8, 30 seeds at tt, ss_cold and ff_hot | 5.71 mV at tt (mean -1.30, sigma 1.47), 9.48 mV at ss_cold (mean -0.20, sigma 3.09), 10.03 mV at ff_hot (mean -1.77, sigma 2.75), all 90 seeds valid; CI at 7ec5e04 (the same figures as `signoff sim offset --samples 30` at 297175a) |
 | of which: preamp offset / (alpha (1 + A)) | sigma <= 1.0 mV | `offset` raw_mv with `az_op` alpha and gain; `make offset-open` | stored offset (preamp offset times A / (1 + A), read 0.2 ns before aze falls) sigma 1.80 mV (tt), 1.86 mV (ss_cold), 1.74 mV (ff_hot), same runs as above; referred through alpha (1 + A) = 4.9, 4.5, 4.0 (alpha and gain from `az_op`): 0.37, 0.41, 0.43 mV. Preamp plus latch without auto-zero at the preamp gates (`make offset-open`, seeds 1 to 30 on its own netlist, circuit of 2c02826 before the common-mode feedback): mean 0.64, sigma 2.67 mV (tt); 0.68, 2.58 mV (ss_cold); 0.53, 3.01 mV (ff_hot) |
 | of which: latch offset / (alpha A) | sigma <= 1.2 mV | `make latch-offset` (StrongARM and SR latch driven by a real preamp, 30 seeds) | at the StrongARM input, the threshold farther from zero of the two after q = 0 and q = 1: sigma 4.53 mV (tt), 4.53 mV (ss_cold), 6.92 mV (ff_hot); through alpha A settled (4.4, 4.1, 3.5): 1.03, 1.11, 2.0 mV, and more at lat where the preamp has not settled (about 3 mV per mV of input at ss_cold, `offset` logs); the threshold moves 0.6 to 2.3 mV with the previous decision. Run on the working tree during this round, before 7ec5e04 |
