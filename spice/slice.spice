@@ -20,20 +20,17 @@ Xseg tap_lo tap vss ladder_seg
 * the bottom plate, with its larger parasitic, on the driven side (bottom-plate sampling).
 XCp inp xp cap_cmim w=8.2u l=8.2u
 XCn inn xn cap_cmim w=8.2u l=8.2u
-* VIN switch: thick-oxide NMOS whose gate the shared bootstrap lifts to VIN + ~VDD in
-* az (R1). Thick oxide because that gate reaches 2.1 V at 1.26 V, past a thin-oxide
-* device's 1.6 V gate-to-bulk rating (R30); 12u/0.45u (the thick-oxide minimum length)
-* matches the thin-oxide 1u/0.13u's ~0.85 to 1.0 kOhm at ss_cold over the range (DC
-* sweep at 1.14 V, -40 C), tracking tau ~100 ps into C+ and its parasitics. ng=2 puts
-* the one drain, the smaller junction, on C+'s floating bottom plate.
-XMs xp vgate vin vss sg13_hv_nmos w=12u l=0.45u ng=2 m=1 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-* dummy on C-'s bottom plate, gate on vgate. When vgate falls, VIN dips (the bootstrap
-* and 15 switches discharge into it) and xp follows it down until its switch opens; the
-* dummy steps xn down with it, so the preamp sees the gap in common mode and does not
-* swing out before cmp. Thick oxide for the same gate-to-bulk reason; 1.25 times the
-* switch's width, the ratio that split the no-mismatch residual between corners with
-* the thin-oxide pair (tt -1.6, ss_cold +1.3, ff_hot -1.2 mV).
-XMsd xn vgate xn vss sg13_hv_nmos w=15u l=0.45u ng=2 m=1 as=5.1p ad=2.85p ps=31.36u pd=15.76u
+* VIN switch: NMOS whose gate the shared bootstrap lifts to VIN + VDD in az (R1);
+* 1u/0.13u: ~0.8 kOhm at ss_cold, tracking tau ~100 ps into 100 fF (budget 150 ps), and
+* half the charge that 2u threw onto the floating bottom plate of C+ at az fall.
+XMs xp vgate vin vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* dummy on C-'s bottom plate, gate on vgate. When vgate falls, VIN dips ~120 mV (the
+* bootstrap and 15 switches discharge into it) and xp follows it down until its switch
+* opens; the dummy steps xn down with it, so the preamp sees the gap in common mode and
+* does not swing out before cmp. 1.25u splits the no-mismatch residual between corners
+* (tt -1.6, ss_cold +1.3, ff_hot -1.2 mV); 2u zeroes tt but gives +13 mV at ss_cold,
+* where the tap switches settle slowest.
+XMsd xn vgate xn vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
 * C+ to tap k in cmp; C- to tap k in az and in cmp through switches driven like C+'s,
 * so that tap motion reaches both plates through equal impedances.
 Xtp xp tap cmp cmp_b vdd vss tgate
@@ -46,12 +43,15 @@ Xpa inp inn outp outn ib ibl vdd vss preamp
 * latch inputs crossed: VIN > tap -> inp falls -> outn above outp -> latch outn falls -> q = 1
 Xsa outn outp lat sa_p sa_n vdd vss strongarm
 Xsr sa_n sa_p q qb vdd vss srlatch
-* estimated wire loads (schematic only; removed when the slice is extracted)
-Cwinp inp vss 2f
-Cwinn inn vss 2f
-Cwop outp vss 3f
-Cwon outn vss 3f
-Cwxp xp vss 4f
-Cwxn xn vss 4f
+* estimated wire loads (schematic only; removed when the slice is extracted), set to the
+* second floorplan's extracted totals (R37: outputs 19 fF, gates 7.1 and 7.3 fF, xp 11.0
+* and xn 15.3 fF) and made equal on each pair, the larger of the two, as the mirrored
+* floorplan of the next drawing plans them
+Cwinp inp vss 7.3f
+Cwinn inn vss 7.3f
+Cwop outp vss 19f
+Cwon outn vss 19f
+Cwxp xp vss 15.3f
+Cwxn xn vss 15.3f
 Cwq q vss 10f
 .ends slice

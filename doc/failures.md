@@ -229,3 +229,33 @@ Each design failure met, its cause and its fix (or its state where the fix is st
     passed only because the third conversion, on a rising ramp near the threshold, decided 0. Fix: the decision time is read on slice 5, whose threshold (0.506 V)
     lies between the two inputs, so it rises in the fourth conversion at every corner.
 
+
+27. **A thick-oxide VIN switch cannot track at ss_cold (soa_devices pending, three
+    attempts).** The kit's SOA check (row soa_devices, `signoff sim ... soa`) flags 33
+    devices at ff_hot on the thin-oxide design: the 15 VIN switches and their C- dummies
+    (Vgb up to 1.98 V) and the bootstrap's MNI, MNX (Vgb) and MNG1 (Vdb). Each attempt
+    moved the switch, its dummy and every bootstrap device whose terminals can see more
+    than 1.6 V to sg13_hv (l = 0.45 um); all three met the row (0 devices at tt, ss_cold
+    and ff_hot, only the thick-oxide junctions of MNG1 and MPX noted at 1.9 to 2.1 V
+    against the row's 3.0 V). Figures from `signoff sim` on the working tree, with the
+    slice's wire estimates of R37:
+    - Switch 12u, dummy 15u, MNI 80u, CB 90 x 90 um, an lv PMOS (MPI, 40u) beside MNI
+      for the upper half, enabled 0.15 ns after az so that the loop starts first (without
+      that delay the bootstrap never started at VIN 0.85 at ss_cold: MNXS, its source on
+      bot, was cut off as MPI lifted bot). Gate - VIN at the sampling instant: 997 to 1054
+      mV (tt), 856 to 986 (ss_cold), 1032 to 1083 (ff_hot). overdrive at ss_cold: 2 wrong
+      at tap 8, C+'s plate held 110 mV above the tap after the VREFP conversion.
+    - Switch 16u, dummy 8u (less gate net), MNI 40u, CB 100 x 100 um: 881 to 980 mV at
+      ss_cold; overdrive at ss_cold 1 wrong at tap 8, plate 152 mV off.
+    - MNI 120u, MPI 80u: 950 to 1008 mV at ss_cold; 2 wrong at tap 8, plate 136 mV off.
+    Cause: at ss_cold and 1.14 V a bootstrap gives the switch at most ~0.9 VDD = 1.0 V of
+    Vgs, and a thick-oxide NMOS there has an effective threshold near 0.75 V (DC sweep at
+    -40 C: 12u/0.45u is 2.2 to 8.2 kOhm at Vgs 0.9 V over 0.35 to 0.85 V, 1.0 to 2.0 kOhm
+    at 1.0 V, against 0.85 to 1.0 kOhm for the thin-oxide 1u/0.13u at VIN + VDD). The
+    gate net grows to ~1.2 pF, so bot, lifted by a thick-oxide MNI, takes ~1.5 ns to
+    reach VIN, and the larger switch's gate charge kicks C+'s floating plate by 110 to 150
+    mV as vgate rises, which the weak switch does not remove in az. The thin-oxide
+    design is kept (0 wrong at tap 8 at ss_cold with the same wire estimates) and the row
+    stays pending. Next: a CB charged to ~1.5 V by a charge pump, so that a thick-oxide
+    switch gets 1.5 V of Vgs (its rating is 3.0 V), or a thin-oxide switch whose gate is
+    held at or below 1.55 V with a thin-oxide PMOS beside it for the upper half (F3).
