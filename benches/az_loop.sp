@@ -1,7 +1,7 @@
 * az_loop: stability of the preamplifier's unity-feedback loop during auto-zero (R8).
 * The loop of one slice in az: preamp, the two feedback switches (tgate_fb, closed),
-* C+ and C- with their bottom plates on VIN (through the NMOS VIN switch, gate held at
-* VIN + VDD as the bootstrap holds it in az) and on tap 8 (through a tgate), the
+* C+ and C- with their bottom plates on VIN (through the VIN switch pair, the NMOS's gate
+* at the level the bootstrap holds in az) and on tap 8 (through a tgate), the
 * StrongARM load in precharge and its SR latch. Both feedback paths are broken by
 * DC-closed probes driven in anti-phase; Tian's method (benches/lib/tian_pm.inc)
 * gives the loop gain. The preamp is biased by the bias tree (its other 14 branches
@@ -52,49 +52,52 @@ XMil15 ibl15 ibl15 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=
 
 * bootstrap level in az: clkgen and bootstrap with 15 VIN switch gates and the 15
 * dummies on C-'s bottom plates on vgb
+Vrn vrefn 0 {vrefn}
 Vck clks 0 PULSE(0 {vdd} 0.2n 50p 50p {tclk/2 - 50p} {tclk})
 Rck clks clk 50
 Xclk clk az az_b aze aze_b cmp cmp_b lat clkd vdd vss clkgen
-Xboot vin az az_b vgb vdd vss bootstrap
-XMg1 sw1 vgb vin vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMg2 sw2 vgb vin vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMg3 sw3 vgb vin vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMg4 sw4 vgb vin vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMg5 sw5 vgb vin vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMg6 sw6 vgb vin vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMg7 sw7 vgb vin vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMg8 sw8 vgb vin vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMg9 sw9 vgb vin vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMg10 sw10 vgb vin vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMg11 sw11 vgb vin vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMg12 sw12 vgb vin vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMg13 sw13 vgb vin vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMg14 sw14 vgb vin vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMg15 sw15 vgb vin vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMgd1 taps vgb taps vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
-XMgd2 taps vgb taps vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
-XMgd3 taps vgb taps vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
-XMgd4 taps vgb taps vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
-XMgd5 taps vgb taps vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
-XMgd6 taps vgb taps vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
-XMgd7 taps vgb taps vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
-XMgd8 taps vgb taps vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
-XMgd9 taps vgb taps vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
-XMgd10 taps vgb taps vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
-XMgd11 taps vgb taps vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
-XMgd12 taps vgb taps vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
-XMgd13 taps vgb taps vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
-XMgd14 taps vgb taps vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
-XMgd15 taps vgb taps vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
+Xboot vrefn az az_b vgb vdd vss bootstrap
+XMg1 sw1 vgb vin vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMg2 sw2 vgb vin vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMg3 sw3 vgb vin vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMg4 sw4 vgb vin vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMg5 sw5 vgb vin vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMg6 sw6 vgb vin vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMg7 sw7 vgb vin vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMg8 sw8 vgb vin vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMg9 sw9 vgb vin vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMg10 sw10 vgb vin vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMg11 sw11 vgb vin vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMg12 sw12 vgb vin vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMg13 sw13 vgb vin vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMg14 sw14 vgb vin vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMg15 sw15 vgb vin vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMgd1 taps vgb taps vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMgd2 taps vgb taps vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMgd3 taps vgb taps vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMgd4 taps vgb taps vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMgd5 taps vgb taps vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMgd6 taps vgb taps vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMgd7 taps vgb taps vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMgd8 taps vgb taps vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMgd9 taps vgb taps vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMgd10 taps vgb taps vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMgd11 taps vgb taps vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMgd12 taps vgb taps vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMgd13 taps vgb taps vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMgd14 taps vgb taps vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMgd15 taps vgb taps vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Cwvg vgb vss 45f
 * VIN through 50 ohm, the tap from a source of the ladder's impedance (~400 ohm at tap 8)
 Vvin vins 0 {vtap}
 Rvin vins vin 50
 Vtp taps 0 {vtap}
 Rtp taps tap 400
-Vg vgate 0 {vtap + vdd}
-XMs xp vgate vin vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMsd xn vgate xn vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
+Vg vgate 0 {vrefn + vdd}
+XMs xp vgate vin vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMsp xp vss vin vdd sg13_lv_pmos w=10u l=0.13u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMsd xn vgate xn vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMspd xn vss xn vdd sg13_lv_pmos w=5u l=0.13u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 Xtna xn tap vdd vss vdd vss tgate
 XCp lp_p xp cap_cmim w=8.2u l=8.2u
 XCn lp_n xn cap_cmim w=8.2u l=8.2u
@@ -109,11 +112,13 @@ Ipr_n 0 lp_n dc 0 ac 0
 * latch load: StrongARM in precharge (lat low) and its SR latch
 Xsa outn outp vss sa_p sa_n vdd vss strongarm
 Xsr sa_n sa_p q qb vdd vss srlatch
-* estimated wire loads as in the slice
-Cwinp lp_p vss 2f
-Cwinn lp_n vss 2f
-Cwop outp vss 3f
-Cwon outn vss 3f
+* estimated wire loads as in the slice (R37)
+Cwinp lp_p vss 7.3f
+Cwinn lp_n vss 7.3f
+Cwop outp vss 19f
+Cwon outn vss 19f
+Cwxp xp vss 15.3f
+Cwxn xn vss 15.3f
 .control
 set num_threads=1
 tran 10p $&tstopb

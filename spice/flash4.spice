@@ -5,7 +5,7 @@
 * through a column of 15 slices (~300 um, ~0.15 fF/um on Metal2/3); they are estimates.
 .subckt flash4 vin vrefp vrefn ibias clk q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 clkd vdd vss
 Xseg16 tap15 vrefp vss ladder_seg
-Xboot vin az az_b vgate vdd vss bootstrap
+Xboot vrefn az az_b vgate vdd vss bootstrap
 Xclk clk az az_b aze aze_b cmp cmp_b lat clkd vdd vss clkgen
 Xbias ibias ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 ib15
 + ibl1 ibl2 ibl3 ibl4 ibl5 ibl6 ibl7 ibl8 ibl9 ibl10 ibl11 ibl12 ibl13 ibl14 ibl15 vdd vss biastree

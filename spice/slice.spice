@@ -20,17 +20,21 @@ Xseg tap_lo tap vss ladder_seg
 * the bottom plate, with its larger parasitic, on the driven side (bottom-plate sampling).
 XCp inp xp cap_cmim w=8.2u l=8.2u
 XCn inn xn cap_cmim w=8.2u l=8.2u
-* VIN switch: NMOS whose gate the shared bootstrap lifts to VIN + VDD in az (R1);
-* 1u/0.13u: ~0.8 kOhm at ss_cold, tracking tau ~100 ps into 100 fF (budget 150 ps), and
-* half the charge that 2u threw onto the floating bottom plate of C+ at az fall.
-XMs xp vgate vin vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* dummy on C-'s bottom plate, gate on vgate. When vgate falls, VIN dips ~120 mV (the
-* bootstrap and 15 switches discharge into it) and xp follows it down until its switch
-* opens; the dummy steps xn down with it, so the preamp sees the gap in common mode and
-* does not swing out before cmp. 1.25u splits the no-mismatch residual between corners
-* (tt -1.6, ss_cold +1.3, ff_hot -1.2 mV); 2u zeroes tt but gives +13 mV at ss_cold,
-* where the tap switches settle slowest.
-XMsd xn vgate xn vss sg13_lv_nmos w=1.25u l=0.13u ng=1 m=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
+* VIN switch: a thin-oxide NMOS with its gate at the bootstrap's fixed 1.33 to 1.45 V
+* (VREFN + ~0.86 VDD), beside a thin-oxide PMOS on az_b for the upper half of the
+* range: no terminal pair passes 1.6 V (R30), where a gate at VIN + VDD reached 2.1 V.
+* 4u/0.13u and 10u/0.13u: 0.34 to 1.0 kOhm at ss_cold over 0.35 to 0.85 V (DC sweep at
+* 1.14 V, -40 C; the NMOS alone rises to 3.6 kOhm at 0.7 V), tracking tau <= ~130 ps
+* into C+ and its parasitics.
+XMs xp vgate vin vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMsp xp az_b vin vdd sg13_lv_pmos w=10u l=0.13u ng=2 m=1 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+* dummies on C-'s bottom plate, gates on vgate and az_b: the switches' gate edges reach
+* xn as they reach xp, so the preamp sees them in common mode and does not swing out
+* before cmp. The PMOS dummy sets the no-mismatch residual (offset, 0 samples): 10u gave
+* -8.2 mV at tt, none +10.3 mV; 5u gives -0.66, -0.06 and +0.02 mV at tt, ss_cold and
+* ff_hot. The NMOS dummy matches its switch.
+XMsd xn vgate xn vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMspd xn az_b xn vdd sg13_lv_pmos w=5u l=0.13u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 * C+ to tap k in cmp; C- to tap k in az and in cmp through switches driven like C+'s,
 * so that tap motion reaches both plates through equal impedances.
 Xtp xp tap cmp cmp_b vdd vss tgate

@@ -4,16 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {bootstrap: one gate driver for the 15 VIN sampling switches (R1).
+T {bootstrap: one gate driver for the 15 VIN sampling switches (R1), capped within the kit's ratings (R30).
 az low: CB (top/bot) is charged to VDD by MPC and MNB; gate is held at 0 by MNG1-MNG2.
-az high: MNXS pulls xg to bot, MPP connects top to gate, MNI (gate-driven) lifts bot to VIN,
-so gate = VIN + ~VDD (constant Vgs); MNX and MPX, both driven by gate, hold xg at bot.
-MPM parks mid at VDD during az so that MNG1 (gate at VDD) sees gate - VDD = VIN, not VIN + Vtn.
-Every device sees at most ~VDD across any two of its D, G, S in steady state; the PMOS wells
-ride on top. Junctions of the gate net to the substrate and Vgb of MNI/MNX reach VIN + VDD
-(the same as the 15 switches themselves; oxide field set by the channel at VIN).
-CB sized for gate - VIN >= 0.9 VDD against the ground-referred gate-net parasitics.} -700 -520 0 0 0.35 0.35 {}
-C {devices/iopin.sym} -900 -250 0 1 {name=p1 lab=vin}
+az high: MNXS pulls xg to bot, MPP connects top to gate, MNI lifts bot to vref (VREFN, 0.35 V), so gate =
+VREFN + ~0.86 VDD: 1.33 to 1.45 V over the corners, a fixed level, not VIN + VDD. A gate above VIN + VDD
+would reach 2.1 V, past a thin-oxide device's 1.6 V gate-to-bulk rating; thick oxide cannot track at
+ss_cold (Design failures, item 27). The switch therefore has a PMOS partner for the upper half of the range.
+Every node stays below 1.6 V to vss: all devices are thin oxide. CB sets the cap: with k = CB/(CB + C_gate)
+near 1 the gate would reach 0.35 + 1.26 = 1.61 V at ff_hot, so CB is ~6 times the gate net, not more.
+MPM parks mid at VDD during az so that MNG1 (gate at VDD) sees gate - VDD, not gate.} -700 -520 0 0 0.35 0.35 {}
+C {devices/iopin.sym} -900 -250 0 1 {name=p1 lab=vref}
 C {devices/ipin.sym} -900 -230 0 0 {name=p2 lab=az}
 C {devices/ipin.sym} -900 -210 0 0 {name=p3 lab=az_b}
 C {devices/opin.sym} -900 -190 0 0 {name=p4 lab=gate}
@@ -22,8 +22,8 @@ C {devices/iopin.sym} -900 -150 0 1 {name=p6 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -500 0 0 0 {name=CB model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -500 -30 0 1 {name=l7 lab=top}
 C {devices/lab_pin.sym} -500 30 0 1 {name=l8 lab=bot}
-T {cmim 40x40 um ~2.40 pF: charge sharing with
-~60 fF ground-referred gate net leaves >= 0.9 VDD} -540 45 0 0 0.2 0.2 {}
+T {cmim 40x40 um ~2.40 pF: against ~0.4 pF of gate net
+(15 switches and dummies, 4u each) leaves ~0.86 VDD} -540 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -150 -200 0 0 {name=MPC l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -62,11 +62,11 @@ T {8/0.13 ng=2: grounds CB bottom while az is low} -190 145 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MNI l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
 as=4.4p ad=4.4p ps=26.2u pd=26.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 220 70 0 1 {name=l25 lab=vin}
+C {devices/lab_pin.sym} 220 70 0 1 {name=l25 lab=vref}
 C {devices/lab_pin.sym} 220 130 0 1 {name=l26 lab=bot}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l27 lab=gate}
 C {devices/lab_pin.sym} 220 100 0 1 {name=l28 lab=vss}
-T {20/0.13 ng=5: lifts bot to VIN (Vgs = VDD);
+T {20/0.13 ng=5: lifts bot to VREFN (Vgs ~VDD);
 carries CB's share of the gate charge} 160 145 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 550 100 0 0 {name=MNX l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -12,7 +12,7 @@ L 4 -100 80 100 80 {}
 L 4 -100 -80 -100 80 {}
 L 4 100 -80 100 80 {}
 L 4 -120 -40 -100 -40 {}
-T {vin} -96 -47 0 0 0.15 0.15 {}
+T {vref} -96 -47 0 0 0.15 0.15 {}
 L 4 -120 0 -100 0 {}
 T {az} -96 -7 0 0 0.15 0.15 {}
 L 4 -120 40 -100 40 {}
@@ -23,7 +23,7 @@ L 4 0 -100 0 -80 {}
 T {vdd} 3 -77 0 0 0.15 0.15 {}
 L 4 0 80 0 100 {}
 T {vss} 3 65 0 0 0.15 0.15 {}
-B 5 -122.5 -42.5 -117.5 -37.5 {name=vin dir=inout}
+B 5 -122.5 -42.5 -117.5 -37.5 {name=vref dir=inout}
 B 5 -122.5 -2.5 -117.5 2.5 {name=az dir=in}
 B 5 -122.5 37.5 -117.5 42.5 {name=az_b dir=in}
 B 5 117.5 -2.5 122.5 2.5 {name=gate dir=out}

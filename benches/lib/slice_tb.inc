@@ -20,7 +20,7 @@ Vck clks 0 PULSE(0 {vdd} 0.2n 50p 50p {tclk/2 - 50p} {tclk})
 Rck clks clk 50
 Xclk clk az az_b aze aze_b cmp cmp_b lat clkd vdd vss clkgen
 Cclkd clkd vss 20f
-Xboot vin az az_b vgate vdd vss bootstrap
+Xboot vrefn az az_b vgate vdd vss bootstrap
 Xbias ibias ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 ib15
 + ibl1 ibl2 ibl3 ibl4 ibl5 ibl6 ibl7 ibl8 ibl9 ibl10 ibl11 ibl12 ibl13 ibl14 ibl15 vdd vss biastree
 Xl16 t15 vrefp vss ladder_seg

@@ -255,7 +255,14 @@ Each design failure met, its cause and its fix (or its state where the fix is st
     gate net grows to ~1.2 pF, so bot, lifted by a thick-oxide MNI, takes ~1.5 ns to
     reach VIN, and the larger switch's gate charge kicks C+'s floating plate by 110 to 150
     mV as vgate rises, which the weak switch does not remove in az. The thin-oxide
-    design is kept (0 wrong at tap 8 at ss_cold with the same wire estimates) and the row
-    stays pending. Next: a CB charged to ~1.5 V by a charge pump, so that a thick-oxide
-    switch gets 1.5 V of Vgs (its rating is 3.0 V), or a thin-oxide switch whose gate is
-    held at or below 1.55 V with a thin-oxide PMOS beside it for the upper half (F3).
+    design was kept for the moment (0 wrong at tap 8 at ss_cold with the same wire
+    estimates). Fix: the bootstrap now lifts its capacitor's bottom plate to VREFN
+    instead of VIN, so the gate sits at a fixed VREFN + ~0.86 VDD (1.38, 1.42 and 1.45 V
+    at ss_cold, tt and ff_hot, `soa`'s vgate_max_mv), below 1.6 V on every device, all
+    thin oxide; a thin-oxide PMOS on az_b beside the NMOS switch (4u and 10u) carries
+    the upper half of the range, where the NMOS's Vgs falls to 0.5 V. soa_devices reads 0
+    at the three corners; overdrive reads 0 wrong at taps 1, 8 and 15 at the three
+    corners, with C+'s plate within 9.3 mV of the tap on +/-4 mV steps (the rest of the
+    overdrive on VIN itself, R34). The C- side gets both dummies; the PMOS dummy's width
+    sets the no-mismatch residual (10u: -8.2 mV at tt, none: +10.3 mV, 5u: -0.66, -0.06
+    and +0.02 mV at tt, ss_cold, ff_hot; `offset` with 0 samples).
