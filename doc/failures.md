@@ -230,8 +230,8 @@ Each design failure met, its cause and its fix (or its state where the fix is st
     lies between the two inputs, so it rises in the fourth conversion at every corner.
 
 
-27. **A thick-oxide VIN switch cannot track at ss_cold (soa_devices pending, three
-    attempts).** The kit's SOA check (row soa_devices, `signoff sim ... soa`) flags 33
+27. **A thick-oxide VIN switch cannot track at ss_cold (three attempts; fixed with a
+    capped gate and a PMOS partner).** The kit's SOA check (row soa_devices, `signoff sim ... soa`) flags 33
     devices at ff_hot on the thin-oxide design: the 15 VIN switches and their C- dummies
     (Vgb up to 1.98 V) and the bootstrap's MNI, MNX (Vgb) and MNG1 (Vdb). Each attempt
     moved the switch, its dummy and every bootstrap device whose terminals can see more
