@@ -79,40 +79,35 @@ let ucal = 4m
 let gain = 0
 let x0 = 0
 let u0 = 0
-let unow = -ucal
 let late_trials = 0
-let vpo = vaz + unow/2
-let vno = vaz - unow/2
+set bench = latch_offset
+set source_p = vgp
+set source_n = vgn
+set sa_p = sa_p
+set sa_n = sa_n
+let stop_after = 0
+set start_tran = ( 5p $&tend 0 10p )
+let edge = 50p
+let common = vaz
+let input_now = -ucal
+let vpo = vaz + input_now/2
+let vno = vaz - input_now/2
 alter @vgp[pwl] = [ 0 $&vpo 1n $&vpo ]
 alter @vgn[pwl] = [ 0 $&vno 1n $&vno ]
 
 let k = 1
 while k le cycles
   let tstop = tl0c + (k - 1)*tperc + tlatc + 235p
-  let tread = tl0c + (k - 1)*tperc - 10p
-  let tfrom = tl0c + (k - 1)*tperc - 0.5n
-  stop when time = $&tstop
-  if k eq 1
-    tran 5p $&tend 0 10p
-  else
-    resume
-  end
-  let tnow = time[length(time) - 1]
-  if abs(tnow - tstop) gt 1p
-    echo "latch_offset: failed, cycle $&k stopped at $&tnow"
-    quit 1
-  end
+  let from = tl0c + (k - 1)*tperc - 0.5n
+.include $ROOT/benches/lib/search.inc
 
-  * input at the latch, lat edges
+  * input at the latch
+  let tread = tl0c + (k - 1)*tperc - 10p
   let vop = -9
   let von = -9
   meas tran vop find v(outp) at=$&tread
   meas tran von find v(outn) at=$&tread
-  let tlr = -1
-  let tlf = -1
-  meas tran tlr when v(lat)=$&vhalf rise=1 from=$&tfrom
-  meas tran tlf when v(lat)=$&vhalf fall=1 from=$&tlr
-  if (vop lt -1) + (von lt -1) + (tlr lt 0) + (tlf lt tlr) gt 0
+  if (vop lt -1) + (von lt -1) gt 0
     echo "latch_offset: failed, cycle $&k not measured"
     quit 1
   end
@@ -130,18 +125,14 @@ while k le cycles
     echo "latch_offset: failed, q of cycle $&k not measured"
     quit 1
   end
-  let vsp = -9
-  let vsn = -9
-  meas tran vsp find v(sa_p) at=$&tlf
-  meas tran vsn find v(sa_n) at=$&tlf
-  if (vsp gt vlow)*(vsn gt vlow)*trial gt 0
+  if (tres lt tlr)*trial gt 0
     let late_trials = late_trials + 1
   end
   let decided = (vq lt vlow) + (vq gt vddc - vlow)
   let qv = vq gt vhalf
   let xmv = 1000*x
-  let unowmv = 1000*unow
-  echo "latch_offset: cycle $&k preamp_in_mv $&unowmv latch_in_mv $&xmv q $&vq"
+  let input_mv = 1000*input_now
+  echo "latch_offset: cycle $&k preamp_in_mv $&input_mv latch_in_mv $&xmv q $&vq"
 
   * a full-scale cycle must set q to the sign of its input
   if (k ge 3)*(trial eq 0) gt 0
@@ -154,10 +145,10 @@ while k le cycles
   * gain of the preamp from the two calibration cycles
   if k eq 1
     let x0 = x
-    let u0 = unow
+    let u0 = input_now
   end
   if k eq 2
-    let gain = (x - x0)/(unow - u0)
+    let gain = (x - x0)/(input_now - u0)
     if abs(gain) lt 1
       echo "latch_offset: failed, preamp gain $&gain from the calibration cycles"
       quit 1
@@ -172,7 +163,7 @@ while k le cycles
   * Bracket of the trial's search. A trial that leaves q undecided sits on the
   * threshold within the metastable window: that search ends there.
   if trial*(done[s] eq 0) gt 0
-    let ulast[s] = unow
+    let ulast[s] = input_now
     let xlast[s] = x
     if decided eq 0
       let done[s] = 1
@@ -199,30 +190,19 @@ while k le cycles
 
   * next preamp input: calibration step; before each trial the full-scale cycle of its
   * search; the trial at its bracket's middle, from that search's last reading
-  let unext = ucal
+  let input_next = ucal
   if k ge 2
     if k - 2*floor(k/2) eq 0
       let sn = ((k + 2)/2) - 2*floor((k + 2)/4)
       let xtarget = (lo[sn] + hi[sn])/2
       let utrial = ulast[sn] + (xtarget - xlast[sn])/gain
-      let unext = ufull
+      let input_next = ufull
       if (2*sn - 1)*gain lt 0
-        let unext = -ufull
+        let input_next = -ufull
       end
     else
-      let unext = utrial
+      let input_next = utrial
     end
-  end
-  if k lt cycles
-    let ramp1 = tstop + 10p
-    let ramp2 = ramp1 + 50p
-    let vpn = vaz + unext/2
-    let vnn = vaz - unext/2
-    let vpo = vaz + unow/2
-    let vno = vaz - unow/2
-    alter @vgp[pwl] = [ 0 $&vpo $&ramp1 $&vpo $&ramp2 $&vpn ]
-    alter @vgn[pwl] = [ 0 $&vno $&ramp1 $&vno $&ramp2 $&vnn ]
-    let unow = unext
   end
   let k = k + 1
 end

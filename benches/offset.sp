@@ -11,6 +11,7 @@
 .csparam vtapc = {vrefn + tap*(vrefp - vrefn)/16}
 .csparam tapc = {tap}
 .csparam tper = {1/fclk}
+.csparam vtop = {vrefp}
 .include $ROOT/benches/lib/slice_tb.inc
 
 * input, top of the range in the first conversion
@@ -50,6 +51,10 @@ let window = 4m
 let gap = 1m
 let edge = 100p
 let tend = cycles*tper + 1.1n
+set bench = offset
+set source_p = vvin
+let stop_after = 1
+let input_now = vtop
 let lo = -1
 let hi = 1
 let los = -1
@@ -92,27 +97,17 @@ end
 * The search reads each decision 10 ps after its lat falls, then ramps VIN to the next
 * value before az starts tracking again (after the sampling instant, so the held
 * sample is untouched). The last cycle runs on to the end of the transient.
-* A stop is a crossing (time gt T), deleted once met: a stop on time = T once never fired
-* and the run went on to its end.
 let rampend = 0
 let k = 1
 while k le cycles
   let tstop = tlf0 + k*tper + 10p
-  delete all
-  if k lt cycles
-    stop when time gt $&tstop
+  if k eq cycles
+    let tstop = tend
   end
-  resume
-  let tnow = time[length(time) - 1]
-  if k lt cycles
-    if (tnow lt tstop) + (tnow gt tstop + 5p) gt 0
-      echo "offset: failed, cycle $&k stopped at $&tnow"
-      quit 1
-    end
-  end
+  let from = taz1 + (k - 1)*tper - 0.3n
+.include $ROOT/benches/lib/search.inc
 
   * phase edges of this conversion
-  let from = taz1 + (k - 1)*tper - 0.3n
   let taz = -1
   meas tran taz when v(az)=$&vhalf rise=1 from=$&from
   if taz lt rampend
@@ -125,20 +120,12 @@ while k le cycles
     echo "offset: failed, no sampling instant in cycle $&k"
     quit 1
   end
-  let tlr = -1
-  meas tran tlr when v(lat)=$&vhalf rise=1 from=$&tsamp
   if tlr lt tsamp
     echo "offset: failed, no lat rise in cycle $&k"
     quit 1
   end
-  let tlf = -1
-  meas tran tlf when v(lat)=$&vhalf fall=1 from=$&tlr
-  if tlf lt tlr
-    echo "offset: failed, no lat fall in cycle $&k"
-    quit 1
-  end
 
-  * levels: sample, preamp at lat, StrongARM as lat falls, stored offset
+  * levels: sample, preamp at lat, stored offset
   * The stored offset is read 0.2 ns before the aze crossing, ahead of the edge and
   * its switch charge.
   let traw = tsamp - 0.2n
@@ -146,19 +133,15 @@ while k le cycles
   let vtk = -9
   let vop = -9
   let von = -9
-  let vsp = -9
-  let vsn = -9
   let vinp = -9
   let vinn = -9
   meas tran vsrc find v(vins) at=$&tsamp
   meas tran vtk find v($tapnode) at=$&tsamp
   meas tran vop find v($outp) at=$&tlr
   meas tran von find v($outn) at=$&tlr
-  meas tran vsp find v($sa_p) at=$&tlf
-  meas tran vsn find v($sa_n) at=$&tlf
   meas tran vinp find v($inp) at=$&traw
   meas tran vinn find v($inn) at=$&traw
-  let measured = (vsrc gt -1)*(vtk gt -1)*(vop gt -1)*(von gt -1)*(vsp gt -1)*(vsn gt -1)
+  let measured = (vsrc gt -1)*(vtk gt -1)*(vop gt -1)*(von gt -1)
   if measured*(vinp gt -1)*(vinn gt -1) eq 0
     echo "offset: failed, a level in cycle $&k was not measured"
     quit 1
@@ -171,18 +154,7 @@ while k le cycles
   * the search, stays out of the bracket and must lie close to the threshold (checked at
   * the end). A set decision that resolves only after lat is counted as late.
   let ki = k - 1
-  let tres = -1
-  if vsn lt vsp
-    let dk[ki] = 1
-    if vsn lt vlow
-      meas tran tres when v($sa_n)=$&vlow fall=1 from=$&tlr
-    end
-  else
-    let dk[ki] = 0
-    if vsp lt vlow
-      meas tran tres when v($sa_p)=$&vlow fall=1 from=$&tlr
-    end
-  end
+  let dk[ki] = decision
   let qnow = v($qout)[length(time) - 1]
   let resolved = (tres gt tlr) * (abs(qnow - dk[ki]*vddc) lt vlow)
   let clean = abs(vsn - vsp) gt vlow
@@ -262,9 +234,9 @@ while k le cycles
   * A window end with no decision behind it is kept at least gap beyond the bound
   * that has one, gap doubling at each use: a threshold outside the window is still
   * bracketed, more coarsely.
-  let vnext = vtapc - amp
+  let input_next = vtapc - amp
   if k eq 2
-    let vnext = vtapc + amp
+    let input_next = vtapc + amp
   end
   if k ge 3
     let slo = est - window
@@ -291,13 +263,7 @@ while k le cycles
     if extended gt 0
       let gap = 2*gap
     end
-    let vnext = vtk + 0.5*(slo + shi)
-  end
-  if k lt cycles
-    let vnow = vsrc
-    let ramp1 = tstop + 10p
-    let rampend = ramp1 + edge
-    alter @vvin[pwl] = [ 0 $&vnow $&ramp1 $&vnow $&rampend $&vnext ]
+    let input_next = vtk + 0.5*(slo + shi)
   end
   let k = k + 1
 end

@@ -86,6 +86,12 @@ let window = 32m
 let resolution = 0.1m
 let edge = 100p
 let tend = cycles*tper + 2n
+set bench = offset_open
+set source_p = vip
+set source_n = vin
+set sa_p = sa_p
+set sa_n = sa_n
+let stop_after = 0
 let lo = -1
 let hi = 1
 let gap = 2*window
@@ -117,53 +123,34 @@ if tlf0 gt 1.6n - 20p - edge
   quit 1
 end
 let vaz = 0.5*(vazp + vazn)
+let common = vaz
 
 * Cycle 1 is the memory cycle: the whole half range, unattenuated, above any sample
 * a slice can take. Cycles 2 and 3 sit at the window's ends, then bisection.
-let dnext = swingc
+let input_now = swingc
 let tnow = time[length(time) - 1]
 let ramp1 = tnow + 10p
 let rampend = ramp1 + edge
-let vpn = vaz + 0.5*dnext
-let vnn = vaz - 0.5*dnext
+let vpn = vaz + 0.5*input_now
+let vnn = vaz - 0.5*input_now
 alter @vip[pwl] = [ 0 0.8 $&ramp1 0.8 $&rampend $&vpn ]
 alter @vin[pwl] = [ 0 0.8 $&ramp1 0.8 $&rampend $&vnn ]
-let dnow = dnext
 
 let k = 1
 while k le cycles
   let tstop = tlf0 + k*tper + 10p
-  stop when time = $&tstop
-  resume
-  let tnow = time[length(time) - 1]
-  if abs(tnow - tstop) gt 1p
-    echo "offset_open: failed, cycle $&k stopped at $&tnow"
-    quit 1
-  end
-
-  * lat pulse of this cycle, well after the last input step
+  * lat pulse well after the last input step
   let from = tlf0 + (k - 1)*tper + 0.5n
-  let tlr = -1
-  meas tran tlr when v(lat)=$&vhalf rise=1 from=$&from
+.include $ROOT/benches/lib/search.inc
   if tlr lt rampend + 0.5n
     echo "offset_open: failed, no lat rise clear of the input step in cycle $&k"
     quit 1
   end
-  let tlf = -1
-  meas tran tlf when v(lat)=$&vhalf fall=1 from=$&tlr
-  if tlf lt tlr
-    echo "offset_open: failed, no lat fall in cycle $&k"
-    quit 1
-  end
   let vop = -9
   let von = -9
-  let vsp = -9
-  let vsn = -9
   meas tran vop find v(outp) at=$&tlr
   meas tran von find v(outn) at=$&tlr
-  meas tran vsp find v(sa_p) at=$&tlf
-  meas tran vsn find v(sa_n) at=$&tlf
-  if (vop gt -1)*(von gt -1)*(vsp gt -1)*(vsn gt -1) eq 0
+  if (vop gt -1)*(von gt -1) eq 0
     echo "offset_open: failed, a level in cycle $&k was not measured"
     quit 1
   end
@@ -189,18 +176,7 @@ while k le cycles
 
   * decision: the StrongARM output that fell, below 0.1 VDD before lat falls
   let ki = k - 1
-  let tres = -1
-  if vsn lt vsp
-    let dk[ki] = 1
-    if vsn lt vlow
-      meas tran tres when v(sa_n)=$&vlow fall=1 from=$&tlr
-    end
-  else
-    let dk[ki] = 0
-    if vsp lt vlow
-      meas tran tres when v(sa_p)=$&vlow fall=1 from=$&tlr
-    end
-  end
+  let dk[ki] = decision
   * An input within microvolts of the threshold can leave the StrongARM short of
   * 0.1 VDD when lat falls, or reach it too late to set q: the lower output still
   * gives the sign and the cycle is counted as unresolved. A decision made more than
@@ -217,12 +193,12 @@ while k le cycles
   let qk = dk[ki]
   if k ge 2
     if qk gt 0
-      if dnow gt lo
-        let lo = dnow
+      if input_now gt lo
+        let lo = input_now
       end
     else
-      if dnow lt hi
-        let hi = dnow
+      if input_now lt hi
+        let hi = input_now
       end
     end
   end
@@ -230,7 +206,7 @@ while k le cycles
     echo "offset_open: failed, decisions not monotonic in the input by cycle $&k"
     quit 1
   end
-  let dmv = 1000*dnow
+  let dmv = 1000*input_now
   let pmv = 1000*(vop - von)
   echo "offset_open: cycle $&k input_mv $&dmv preamp_mv $&pmv decision $&qk"
   if k ge 3
@@ -242,31 +218,20 @@ while k le cycles
 
   * next input: window ends, then the midpoint; a side with no decision yet steps
   * out by a gap that doubles at each use
-  let dnext = -window
+  let input_next = -window
   if k eq 2
-    let dnext = window
+    let input_next = window
   end
   if k ge 3
-    let dnext = 0.5*(lo + hi)
+    let input_next = 0.5*(lo + hi)
     if lo le -1
-      let dnext = hi - gap
+      let input_next = hi - gap
       let gap = 2*gap
     end
     if hi ge 1
-      let dnext = lo + gap
+      let input_next = lo + gap
       let gap = 2*gap
     end
-  end
-  if k lt cycles
-    let ramp1 = tstop + 10p
-    let rampend = ramp1 + edge
-    let vpl = vaz + 0.5*dnow
-    let vnl = vaz - 0.5*dnow
-    let vpn = vaz + 0.5*dnext
-    let vnn = vaz - 0.5*dnext
-    alter @vip[pwl] = [ 0 $&vpl $&ramp1 $&vpl $&rampend $&vpn ]
-    alter @vin[pwl] = [ 0 $&vnl $&ramp1 $&vnl $&rampend $&vnn ]
-    let dnow = dnext
   end
   let k = k + 1
 end
