@@ -1,22 +1,44 @@
-# hadal-flash: netlists, co-simulation library, benches and tests.
-#   make netlists          xschem leaf cells -> build/xschem/NAME.spice
-#   make cosim             flash4_enc_cosim.so for ngspice d_cosim (Verilator via vlnggen)
-#   make enc-vectors       d_cosim deck: known thermometer vectors through the encoder
+# hadal-flash: netlists, co-simulation library, benches and tests (make help prints this).
+#   make help                     this list
+#   make, make all                netlists and cosim
+#   make netlists                 xschem leaf cells -> build/xschem/NAME.spice
+#   make cosim                    flash4_enc_cosim.so for ngspice d_cosim (Verilator via vlnggen)
+#   make enc-vectors              d_cosim deck: known thermometer vectors through the encoder
+#   make test-measure             known-answer cases of the loop-gain measurement
+#   make test-knee                known-answer cases of the tail-margin knee, az_op's replica
+#   make test                     the project's own tests, ending in the tcltest count
 #   make bench B=staircase C=tt   one bench at one corner through signoff sim
-#   make test              the project's own tests, ending in the tcltest count
-#   make signoff           signoff run on each configuration
-#   make check             what CI runs: make test, then make signoff
-#   make flow              the encoder through the stock OpenROAD flow (build/flow)
-#   make sndr-sweep        model SNDR against input frequency at tt, ss_cold, ff_hot
-#   make budget-dev        latch offset, clkgen timing, bootstrap level, ladder settling
-#   make offset-open       preamp and latch offset without auto-zero, 30 seeds a corner
-#   make kickback          VIN, C+ plate and tap 8 error at the sampling instant
-#   make budget            ladder mismatch, kickback, sampling instant, noise, start-up
-#   make crossings         the short benches at the crossing corners, slice at taps 1, 8, 15
+#   make layout                   the drawn slice (build/layout) and its LVS netlist (build/slice)
+#   make signoff                  signoff run on each configuration
+#   make check                    what CI runs: make test, then make signoff
+#   make clean                    remove build/
+# Outside CI:
+#   make layout-png               doc/slice_layout.png from the drawn slice
+#   make flow                     the encoder through the stock OpenROAD flow (build/flow)
+#   make logic                    the encoder's self-checking bench and reset test in Icarus
+#   make offset                   residual offset on the schematic slice, 30 seeds a corner
+#   make agree-tt                 the agree bench at tt, kept for the datasheet's plots
+#   make sndr-sweep               model SNDR against input frequency at tt, ss_cold, ff_hot
+#   make plots                    the datasheet's plots from those three runs (gnuplot)
+#   make budget-dev               latch-offset, clkgen-timing, bootstrap-level, ladder-settling
+#   make latch-offset             StrongARM and SR latch offset, 30 seeds a corner
+#   make clkgen-timing            phase edges of the slice fixture
+#   make bootstrap-level          gate drive of the VIN switches
+#   make ladder-settling          tap 8 error at the sampling instant, VIN full scale
+#   make offset-open              preamp and latch offset without auto-zero, 30 seeds a corner
+#   make kickback                 VIN, C+ plate and tap 8 error at the sampling instant
+#   make budget                   ladder, kickback, skew, noise, startup
+#   make ladder                   DC tap errors, LADDER_SAMPLES seeds a corner (100)
+#   make skew                     sampling instant of the 15 slices, at ss_cold
+#   make noise                    input-referred noise of one comparator; rppd against 4kTR
+#   make startup                  flash4 and the encoder from a supply ramp
+#   make crossings                the short benches at the crossing corners, slice at taps 1, 8, 15
 SHELL    := /bin/bash
 export PDK := ihp-sg13g2
 ifndef PDK_ROOT
+ifneq ($(MAKECMDGOALS),help)
 $(error PDK_ROOT must name the folder that holds ihp-sg13g2)
+endif
 endif
 export PDK_ROOT
 
@@ -27,7 +49,7 @@ XSCHEM   := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set
 B ?= staircase
 C ?= tt
 
-.PHONY: all netlists cosim enc-vectors test-measure test-knee bench test signoff check clean
+.PHONY: all help netlists cosim enc-vectors test-measure test-knee bench test signoff check clean
 all: netlists cosim
 
 netlists: $(NETLISTS)
@@ -138,6 +160,10 @@ check: test signoff
 
 clean:
 	rm -rf build
+
+# the header above, up to its first line that is not a comment
+help:
+	@awk '!/^#/ {exit} {sub(/^# ?/, ""); print}' $(firstword $(MAKEFILE_LIST))
 
 # ---- error-budget benches outside CI (signoff sim; figures from the run logs) ----
 BUDGET_CORNERS := tt ss_cold ff_hot
