@@ -6,20 +6,24 @@ adaptive equaliser of an optical-link receiver. Input 0.35 to 0.85 V single-ende
 is auto-zeroed once per conversion by input offset storage: its input capacitors hold the
 preamplifier's offset and are the sample-and-hold.
 
-The whole converter runs on transistors and converts the staircase right at every corner,
-and each comparator decides a 4 mV overdrive right after a full-scale conversion at every
-corner. A real-number model fitted from the transistors at each corner gives an SNDR of
-25.5 dB or more near fs/10 and agrees with the transistors on every code edge within one
-ramp step (1/8 LSB); the encoder passes its self-checking bench and reset test and goes
-through the stock OpenROAD flow with no violation and positive slack. The residual offset is met at tt and still open at ss_cold and ff_hot (see the
-table below and `signoff/pending`).
+The whole converter runs on transistors and converts the staircase right at every corner.
+The comparator at tap 8 decides a 4 mV overdrive right after a full-scale conversion at
+every corner; at the ends of the ladder it does not yet (overdrive_ends, pending: the
+decision at tap 1 is wrong at tt and ss_cold, and at tap 15 unfinished at ss_cold). A
+real-number model fitted from the transistors at each corner gives an SNDR of 25.48 dB or
+more near fs/10 and agrees with the transistors on every code edge within one ramp step
+(1/8 LSB); the encoder passes its self-checking bench and reset test and goes through the
+stock OpenROAD flow with no violation and positive slack. The residual offset is met at tt
+and still open at ss_cold and ff_hot (see the table below and `signoff/pending`).
 
 ## Block diagram
 
 ```
  VIN (50 ohm) --+-- bootstrap (one gate driver for all 15 VIN switches)
                 |
- VREFP -[seg16]- tap15 -[slice 15]- ... - tap1 -[slice 1]-[seg1 inside slice 1]- VREFN
+ VREFP -[seg16]- tap15 -[seg15]- tap14 - ... - tap1 -[seg1]- VREFN (tap0)
+        flash4         slice 15                      slice 1
+                  slice k holds seg k, from tap k-1 to tap k, and compares VIN with tap k
                   every slice: VIN, its tap and the tap below, phases, ib, q
  CLK -> clkgen -> az/aze/cmp/lat/clkd -> 15 slices and the encoder
  IBIAS (50 uA) -> biastree -> 15 tail currents + 15 bleed currents
@@ -45,48 +49,58 @@ from `flash4_model` with the parameters fitted at each corner in the same run. C
 tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, wcs passives), ff_hot (ff, 1.26 V, 105 C,
 bcs passives).
 
-| figure | tt | ss_cold | ff_hot | limit | run |
-|---|---|---|---|---|---|
-| staircase, wrong codes of 64 | 0 | 0 | 0 | 0 | `staircase` |
-| power | 5.24 mW | 4.66 mW | 5.78 mW | 9 mW at tt | `staircase` |
-| wrong decisions on +/-4 mV after a full-scale cycle | 0 | 0 | 0 | 0 | `overdrive` |
-| latch slack at +/-4 mV (lat fall less resolution) | 807 ps | 409 ps | 1040 ps | | `overdrive` |
-| auto-zero loop phase margin | 94.9 deg | 85.4 deg | 95.4 deg | 60 deg | `az_loop` |
-| preamp gain | 8.13 | 8.88 | 6.42 | 6 | `az_op` |
-| tail Vds minus Vdsat | 137 mV | 90 mV | 184 mV | 0 | `az_op` |
-| input divider alpha | 0.54 | 0.46 | 0.54 | aim 0.85 | `az_op` |
-| preamp settling at lat, input-referred | -1.5 mV | -3.7 mV | -2.2 mV | aim 1 mV | `az_op` |
-| residual offset, abs(mean) + 3 sigma, 30 seeds | 5.71 mV | 9.48 mV | 10.03 mV | 8 mV | `make offset` at 3ec25a4 and 9da2a9e, and CI at 7ec5e04 (mean -1.30, -0.20, -1.77 mV; sigma 1.47, 3.09, 2.75 mV; every sample valid) |
-| offset stored on the capacitors in az, sigma, same seeds | 1.80 mV | 1.86 mV | 1.74 mV | datasheet | `make offset` raw_mv (preamp offset times A / (1 + A)) |
-| preamp and latch offset without auto-zero, at the preamp gates, sigma | 2.67 mV | 2.58 mV | 3.01 mV | datasheet | `make offset-open`, seeds 1 to 30 on its own netlist, circuit of 2c02826 |
-| no-mismatch residual | -1.40 mV | -0.08 mV | -1.54 mV | aim +/-1 mV | `offset` with no mismatch, signoff sim at b3c8237 and 297175a |
-| encoder through d_cosim, 52 known vectors with bubbles | 0 mismatches | | | | `make enc-vectors` (Verilator) |
-| SNDR near fs/10, -0.5 dBFS, worst of five offset seeds | 25.65 dB | 25.48 dB | 25.71 dB | 23 dB | `model` (model) |
-| SNDR near fs/2 (stretch) | 25.28 dB | 24.24 dB | 25.52 dB | 22 dB | `model` (model) |
-| model against transistors, largest code-edge difference | 0 LSB | 0.125 LSB | 0.125 LSB | 0.3 LSB | `agree` (ramp of 1/8 LSB a conversion) |
-| encoder bench in Icarus, failed checks of 2001 | 0 | | | 0 | `logic` |
-| output bits unknown in reset | 0 | | | 0 | `logic` |
-| encoder layout, violations after routing | 0 | | | 0 | `flow` (stock OpenROAD flow) |
-| encoder layout, worst setup and hold slack, slow and fast corners, 5% derate | 0.425 ns, 0.271 ns | | | 0 | `flow` |
+| figure | tt | ss_cold | ff_hot | limit | met | run |
+|---|---|---|---|---|---|---|
+| staircase, wrong codes of 64 | 0 | 0 | 0 | 0 | met | `staircase` |
+| power | 5.24 mW | 4.66 mW | 5.78 mW | 9 mW at tt | met (tt) | `staircase` |
+| wrong decisions on +/-4 mV after a full-scale cycle | 0 | 0 | 0 | 0 | met; extracted: pending | `overdrive` |
+| latch slack at +/-4 mV (lat fall less resolution) | 807 ps | 409 ps | 1040 ps | | | `overdrive` |
+| auto-zero loop phase margin | 94.9 deg | 85.4 deg | 95.4 deg | 60 deg | met | `az_loop` |
+| preamp gain | 8.13 | 8.88 | 6.42 | 6 | met | `az_op` |
+| tail Vds minus Vdsat | 137 mV | 90 mV | 184 mV | 0 | met | `az_op` |
+| input divider alpha | 0.54 | 0.46 | 0.54 | aim 0.85 | missed | `az_op` |
+| preamp settling at lat, input-referred | -1.5 mV | -3.7 mV | -2.2 mV | aim 1 mV | pending | `az_op` |
+| residual offset, abs(mean) + 3 sigma, 30 seeds | 5.71 mV | 9.48 mV | 10.03 mV | 8 mV | met / pending / pending | `make offset` at 3ec25a4 and 9da2a9e, and CI at 7ec5e04 (mean -1.30, -0.20, -1.77 mV; sigma 1.47, 3.09, 2.75 mV; every sample valid) |
+| offset stored on the capacitors in az, sigma, same seeds | 1.80 mV | 1.86 mV | 1.74 mV | datasheet | | `make offset` raw_mv (preamp offset times A / (1 + A)) |
+| preamp and latch offset without auto-zero, at the preamp gates, sigma | 2.67 mV | 2.58 mV | 3.01 mV | datasheet | | `make offset-open`, seeds 1 to 30 on its own netlist, circuit of 2c02826 |
+| no-mismatch residual | -1.40 mV | -0.08 mV | -1.54 mV | aim +/-1 mV | pending / met / pending | `offset` with no mismatch, signoff sim at b3c8237 and 297175a |
+| encoder through d_cosim, 52 known vectors with bubbles | 0 mismatches | | | 0 | met | `make enc-vectors` (Verilator) |
+| SNDR near fs/10, -0.5 dBFS, worst of five offset seeds | 25.65 dB | 25.48 dB | 25.71 dB | 23 dB | met | `model` (model) |
+| SNDR near fs/2 (stretch) | 25.28 dB | 24.24 dB | 25.52 dB | 22 dB | met | `model` (model) |
+| model against transistors, largest code-edge difference | 0 LSB | 0.125 LSB | 0.125 LSB | 0.3 LSB | met | `agree` (ramp of 1/8 LSB a conversion) |
+| encoder bench in Icarus, failed checks of 2001 | 0 | | | 0 | met | `logic` |
+| output bits unknown in reset | 0 | | | 0 | met | `logic` |
+| encoder layout, violations after routing | 0 | | | 0 | met | `flow` (stock OpenROAD flow) |
+| encoder layout, worst setup and hold slack, slow and fast corners, 5% derate | 0.425 ns, 0.271 ns | | | 0 | met | `flow` |
+
+In the met column, met is within the limit; missed is outside an aim that
+`signoff/pending` does not list; pending is outside the limit, or not yet judged, and
+listed in `signoff/pending` with its reason: the residual offset under
+slice:spec:residual_offset, the preamp's settling and the no-mismatch residual under
+r16_aims, and the overdrive row on the extracted slice under slice:spec:overdrive_4mv (on
+the schematic it is met). Where the corners differ, the words are for tt / ss_cold /
+ff_hot. A row with no limit has no word.
 
 Rows kept from the crossings (`make crossings`, schematic), both missed and pending
-(figures from the CI runs at 2ca102b and 24e9f32): preamp_gain_low_supply, the gain at ff_hot with
-1.14 V (5.78 against 6), and overdrive_ends, the slice at taps 1 and 15 (one wrong
-decision at tap 1 at tt and ss_cold and one at tap 15 at ss_cold; right at ff_hot). The crossings and the error budget's benches are recorded in
-`doc/crossings.md` and `doc/error-budget.md`.
+(figures from the CI runs at 2ca102b and 24e9f32): preamp_gain_low_supply, the gain at
+ff_hot with 1.14 V (5.78 against 6), and overdrive_ends, the slice at taps 1 and 15 (one
+wrong decision at tap 1 at tt and ss_cold and one unfinished at tap 15 at ss_cold; right at
+ff_hot). The crossings and the error budget's benches are recorded in `doc/crossings.md`
+and `doc/error-budget.md`.
 
 ## Layout
 
 The comparator slice is drawn in Magic Tcl (`layout/`, one block a file, the kit's device
-generators and the kit's KLayout PCells for the resistors; `make layout`), 84.2 x 21.64
-um (1822 um2), one ladder pitch tall so that 15 slices stack tap to tap. From `signoff run
+generators and the kit's KLayout PCells for the resistors; `make layout`), 84.2 x 21.64 um
+(1822 um2), one ladder pitch tall so that 15 slices stack tap to tap. From `signoff run
 signoff/slice.toml`: zero DRC errors, LVS matched, and the planted layout fault (a missing
-via on a StrongARM output) caught by LVS. On its extraction (capacitance only) the
-overdrive row is met at tt and missed at ss_cold and ff_hot, and `az_op` reads gain 6.98,
-6.98 and 5.43: the drawn wiring (19 fF on each preamp output, 7.1 fF on each gate)
-slows the preamp, whose gain at lat had 7% in hand at ff_hot. The converter's benches
-above therefore still simulate the schematic slice, with its estimated wire loads (Design
-failures, item 24; Design review, R27).
+via on a StrongARM output) caught by LVS. Its extraction's rows, overdrive_4mv and
+residual_offset, are pending. On the extraction (capacitance only) the overdrive row is
+met at tt and missed at ss_cold and ff_hot, and `az_op` reads gain 6.98, 6.98 and 5.43:
+the drawn wiring (19 fF on each preamp output, 7.1 fF on each gate) slows the preamp,
+whose gain at lat had 7% in hand at ff_hot. The converter's benches above therefore still
+simulate the schematic slice, with its estimated wire loads (Design failures, item 24;
+Design review, R27).
 
 ![slice layout](doc/slice_layout.png)
 
@@ -102,20 +116,50 @@ are in the Error budget and Crossings (`doc/`).
 
 ## Set up and run
 
-Needed tools: ngspice 45 with d_cosim, xschem, Verilator, Icarus Verilog 13 (the model
-and the encoder's benches), tclsh 8.6 with tcltest (the measurement code, the fit and the
-flow scripts), make, Magic, netgen, KLayout (with its Python module in `$PYTHON_EXE`, for
-the resistors' PCells), the stock OpenROAD flow under `$FLOW_HOME` (OpenROAD and Yosys on
-PATH), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
-command. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off.
+The project needs these tools; the versions are those installed on the machine that ran
+the CI at 24e9f32, each as its own version command prints it:
 
-The main job, a staircase conversion at the typical corner:
+| tool | version | command |
+|---|---|---|
+| signoff, the sign-off tool | signoff 1.6c | `signoff --version` |
+| ngspice, with d_cosim and vlnggen | ngspice-45 | `ngspice --version` |
+| xschem | XSCHEM V3.4.7 | `xschem --version` |
+| Magic | 8.3.629 | `magic --version` |
+| netgen | Netgen 1.5.321 | no version flag; the banner of `netgen -batch quit` |
+| Icarus Verilog (the model and the encoder's benches) | Icarus Verilog version 13.0 (stable) (v13_0) | `iverilog -V` |
+| Verilator | Verilator 5.046 2026-02-28 rev conda-forge build 0 | `verilator --version` |
+| Yosys | Yosys 0.69+post (git sha1 v0.69, Release) | `yosys -V` |
+| OpenROAD, in the stock OpenROAD flow under `$FLOW_HOME` | 26Q2 | `openroad -version` |
+| KLayout, with its Python module in `$PYTHON_EXE` (the resistors' PCells) | KLayout 0.30.8 | `klayout -v` |
+| tclsh with tcltest (measurement code, fit, flow scripts) | 8.6.16, tcltest 2.5.9 | `info patchlevel`, `package require tcltest` |
+| gnuplot (`make plots` only) | gnuplot 6.0 patchlevel 2 | `gnuplot --version` |
+| make | GNU Make 4.4.1 | `make --version` |
+
+and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is not part of this repository: it
+is installed on the machine under `/opt/signoff` (`signoff help`). Only `SIGNOFF PASS`,
+the last line of `signoff run`, is signed off. `make help` lists every target.
+
+The first run, the staircase at the typical corner (about 6.5 minutes alone; 644 s in CI
+beside the other benches):
 
     make netlists cosim && make bench B=staircase C=tt
 
+It prints codes_right, code_errors and power_mw. The staircase holds VIN at the middle of
+each code, VREFN + (k + 0.5) LSB for k = 0 to 15, for four conversions a level: 64
+conversions. Each conversion's code is read on D[3:0] at the encoder's latency (half a
+period after the second clkd rise that follows its sampling instant, the aze fall) and
+compared with the ideal truncating code of VIN's source level at that sampling instant,
+floor((VIN - VREFN) / LSB), which is k. code_errors is 64 less the conversions whose code
+is right, so a conversion that could not be measured counts as wrong. power_mw is the mean,
+from the first conversion's sampling instant to the 64th's, of the power that the VDD
+source, the VREFP and VREFN sources (at the source, so their 5 ohm is included) and the
+bias source's supply deliver; the clock and VIN sources and the co-simulated encoder are
+not counted.
+
 The project's own tests (the d_cosim vector deck, the known-answer cases of the loop-gain
 and knee measurements, and the tcltest suite of the measurement code, the fit, the ramp
-reader and the flow's report reader), ending in the count of passed and failed tests:
+reader and the flow's report reader), ending in the count of passed and failed tests (73
+passed, 0 failed):
 
     make test
 
@@ -124,17 +168,52 @@ flash.toml and the drawn slice's slice.toml):
 
     make signoff
 
-CI runs both, as `make check`.
+CI runs both, as `make check`, from `.ci/run`, which first checks the tools, the kit and
+the flow.
 
 Outside CI: `make flow` (the encoder through the stock flow), `make logic`, `make
 agree-tt`, `make sndr-sweep`, `make offset` (30 seeds a corner) and `make plots` (the
 datasheet's plots from those runs, with gnuplot, which the script installs from Debian's
 packages when it is missing).
 
+### Run times
+
+| run | time |
+|---|---|
+| `.ci/run`, the whole CI (`make check`) | 1377 s (23.0 min) of wall time, 126 CPU minutes, on 8 cores with no other work, at commit 24e9f32; `doc/ci-times.md` gives each bench |
+| `make test` | 13 s from a clean tree (netlists and co-simulation library built first), 2.6 s once they are built, at commit 52ec32b, on 8 cores shared with other work |
+| one bench at one corner, `make bench` | the staircase at tt about 6.5 minutes; az_loop, overdrive and az_op at tt under a minute (az_op up to 104 s at ff_hot); offset at tt about a minute a sample |
+
+### Where a run's files land
+
+`signoff sim signoff/flash.toml BENCH --corner CORNER --out DIR` puts each run in
+`DIR/spec/BENCH/CORNER/`: `run.sp` (the deck as run: the corner's model libraries and
+parameters, then the deck with its includes written in), `cells.spice` (the netlists it
+includes), `run.log` (ngspice's output, with every figure the deck prints), `run.log.cmd`
+(the command line), `post.log` for a bench with a post script (none here), and the raw
+file if the deck writes one (the staircase writes `staircase.raw`). A mismatch sample runs
+in `CORNER_sample_N`, a point of a row's sweep in `CORNER_tap_1` or `CORNER_vdd_1.14`; a
+command bench (model, agree, logic, flow) writes `command.log` and its own files instead
+of `run.sp` and `run.log`. `DIR/spec/table.md` and `DIR/spec/values.csv` hold the rows
+that the benches feed, and `DIR/netlists/` the netlists simulated. Without `--out` (as in
+`make bench`), DIR is `build/signoff/flash.sim.BENCH`.
+
+`signoff run signoff/NAME.toml` empties and fills `build/signoff/NAME/`: `report.json`
+(the verdict, each row's figure, each check with its items, status and seconds, and a hash
+of each input file), `spec/table.md` (a line a row: limit, worst value, unit, where it is
+worst, least, greatest, status), `spec/values.csv` (row, corner, value, unit, netlist),
+`spec/BENCH/CORNER/` for each run as above, `faults/FAULT/` for each planted fault
+(`patch.log`, `build.log` where the fault rebuilds, `run.log`, and `run/`, the run on the
+patched copy) and `netlists/`; slice.toml adds `drc/` (the kit's DRC decks' logs and
+reports) and `cells/slice/` (the GDS, the extraction and netgen's LVS). On the console it
+prints a line a check (PASS, OPEN, FAIL or N/A, with the failed items and notes) and last
+the verdict. In CI at 24e9f32 both configurations end in `SIGNOFF OPEN`: every row that
+fails is on `signoff/pending`.
+
 ## Documents
 
 `doc/datasheet.md` (the IP for its users: pins, conditions, timing, results and plots),
 `doc/error-budget.md` (the budget and the bench that fills each line),
-`doc/design_review.rst` (the review findings R1 to R29, their fixes, tests and state),
+`doc/design_review.rst` (the review findings, their fixes, tests and state),
 `doc/failures.md` (design failures, cause and fix), `doc/ci-times.md` (bench times and
 simulator options), `doc/crossings.md` (the blocks at the crossing corners).
