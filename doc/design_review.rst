@@ -4,7 +4,9 @@ Design review
 hadal-flash went through two review rounds. The first read the architecture before
 any transistor was drawn (R1 to R14). The second read the first transistor cut of
 the whole converter and the waveforms of runs made for it (R15 to R25). R26 to R28
-were found in later work, R27 to R29 on the first drawn slice. Each finding
+were found in later work, R27 to R29 on the first drawn slice. R30 to R38 came from
+a review of the drawn slice and the corner results, F1 to F5 from a review of the
+plan for the comparator's redesign. Each finding
 below has its failing case, its severity, the fix or the reason for none, the test
 or run that covers it, and its state. Figures name the run that made them; all are
 schematic figures unless marked otherwise.
@@ -238,13 +240,10 @@ First transistor cut (R15 to R25)
        VIN - tap + 0.92 VDD, about 1.6 V at tap 1 with VIN at the top of the range
        and 1.26 V supply, above what a 1.2 V device is rated for.
      - reliability
-     - none yet: a gate drive referred to the tap (a second, small bootstrap per
-       slice, or a dummy on a tap-referred phase) is the candidate.
-     - a transient over the range that prints the dummy's worst gate-to-channel
-       voltage (later work); ``make bootstrap-level`` prints the VIN switch's:
-       its gate-to-bulk voltage reaches 1.89 to 1.98 V (VIN plus VDD against the
-       grounded body), gate-to-channel about 1.15 V
-     - open, with the VIN switch's gate-to-bulk stress added
+     - the bootstrap's gate now sits at a fixed VREFN + ~0.86 VDD (at most 1.45 V at
+       ff_hot), so the dummy's gate-to-channel voltage is below 1.1 V; see R30.
+     - row soa_devices (``soa``: the kit's check on every device of the column)
+     - closed with R30
 
 Drawn slice (R27 to R29)
 ------------------------
@@ -296,3 +295,137 @@ Found on the first floorplan of the slice (layout/slice.tcl) and its extraction.
        the edge with the via to Metal5 moved down.
      - DRC of a stacked pair of slices (later work, with the column)
      - open
+
+Drawn slice and corner results (R30 to R38)
+-------------------------------------------
+
+Held on the drawn slice's second floorplan, a clean-clone CI run and the kit's SOA
+check. States as of the comparator's redesign (work in progress in this round).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 20 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - R30
+     - With the kit's SOA check on, 33 devices are flagged at ff_hot after the
+       operating point: the 15 VIN switches and C- dummies (Vgb up to 1.98 V against
+       1.6 V) and the bootstrap's MNI, MNX and MNG1.
+     - reliability
+     - Three thick-oxide attempts met the check but could not track at ss_cold
+       (Design failures, item 27). The bootstrap now lifts its capacitor to VREFN, so
+       the gate is a fixed 1.38 to 1.45 V, every device thin oxide; a PMOS partner on
+       az_b carries the upper half of the range. The limits the row applies are in
+       tcl/soa.tcl (thin oxide 1.6 V on every pair; thick oxide 3.0 V).
+     - row soa_devices (``soa`` with its post script tcl/soa.tcl; tests/soa.test on
+       log excerpts)
+     - met on the schematic: 0 devices at tt, ss_cold and ff_hot (signoff sim at
+       e4d1bc6); the drawn slice follows in this round
+   * - R31
+     - alpha 0.46 to 0.54 against the 0.85 aim.
+     - binding row (residual)
+     - alpha of 0.75 or more with the drawn wiring: the preamp's input capacitance
+       and its Miller term.
+     - ``az_op`` alpha at three corners
+     - open: 0.56, 0.40, 0.56 at tt, ss_cold, ff_hot with the wire estimates of R37
+       (signoff sim at e4d1bc6)
+   * - R32
+     - The StrongARM's threshold sigma 4.5 to 6.9 mV at its input, over alpha A of 3
+       to 3.6, is most of the residual offset at ss_cold and ff_hot.
+     - binding row
+     - alpha A at the start of lat of 7 or more, StrongARM sigma <= 5 mV, memory
+       under 2 mV.
+     - ``make latch-offset``, ``offset`` (30 seeds a corner)
+     - open
+   * - R33
+     - The preamp still settles at lat; gain at lat falls with the drawn load
+       (5.43 on the second floorplan's extraction at ff_hot) and at 1.14 V.
+     - binding row
+     - gain of 7 or more at lat at every corner and at ff_hot with 1.14 V, settled
+       within 1 mV, with the drawn load; phases from clock edges (R38).
+     - ``az_op`` gain and settle_mv; row preamp_gain_low_supply
+     - open: with the estimates of R37, gain 6.75, 6.50, 5.21 (tt, ss_cold, ff_hot)
+       and 4.70 at ff_hot with 1.14 V (signoff sim at e4d1bc6)
+   * - R34
+     - Taps and C+'s plate carry the last conversion at the sampling instant
+       (4.5 to 5.8 mV at tap 8; plate 3.8 to 6.5 mV).
+     - every code
+     - every tap and C+'s plate within 1 mV of their final values after a
+       full-scale step.
+     - ``make kickback`` at taps 1, 8, 15, three corners
+     - open: on the +/-4 mV steps after a full-scale cycle VIN itself sits 3.6 to
+       10.4 mV from the tap at the sampling instant (``overdrive``, od_pos_mv and
+       od_neg_mv at e4d1bc6)
+   * - R35
+     - overdrive_ends: tap 1 wrong after VREFP at tt and ss_cold, tap 15 late at
+       ss_cold.
+     - project row
+     - met by the redesign.
+     - row overdrive_ends
+     - met on the schematic at e4d1bc6: 0 wrong at taps 1 and 15 at tt, ss_cold and
+       ff_hot, with the new VIN switch pair (signoff sim)
+   * - R36
+     - Sampling instant spread 32.7 ps between slices at ss_cold (budget 10 ps).
+     - stretch row
+     - within budget, or each slice's delay given to the model.
+     - ``make skew``; the model near fs/2
+     - open
+   * - R37
+     - The schematic's wire estimates (2 to 4 fF) were a third of the drawing's.
+     - binding rows on the extraction
+     - estimates set to the second floorplan's extracted totals, mirrored (outputs
+       19 fF, gates 7.3 fF, xp and xn 15.3 fF), in spice/slice.spice and in az_loop's
+       copy of the front end.
+     - every slice bench on the schematic
+     - done in spice/slice.spice at 8c072f3; the rows that it moves are listed under
+       R31 to R33
+   * - R38
+     - clkgen's cmp-to-lat delay is 596 ps at ff_hot and 1044 ps at ss_cold.
+     - binding rows (gain, lat)
+     - phases from clock edges or delays within 20 % over the corners, lat >= 500 ps
+       at ss_cold.
+     - ``clkgen_timing`` at three corners
+     - open
+
+Plan of the comparator's redesign (F1 to F5)
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 15
+
+   * - id
+     - failing case
+     - fix in the plan
+     - state
+   * - F1
+     - At ff_hot the latch's 6.92 mV over alpha A = 5.25 is 1.32 mV at VIN, over the
+       1 mV aim; a 12 um pair's Miller term caps alpha near 0.60.
+     - alpha A >= 7 at lat, StrongARM sigma <= 5 mV counted in the preamp's load;
+       schematic residual aim 5 mV.
+     - open, with R31 and R32
+   * - F2
+     - Gain >= 7 at ff 1.14 V cannot come from current alone (tail margin) nor from a
+       longer cmp out of today's delay chains (lat 77 ps at ss_cold).
+     - phases from clock edges (R38); a second resistively loaded stage allowed.
+     - open, with R33 and R38
+   * - F3
+     - The kit flags thick-oxide Vdb and Vsb above 1.6 V; a capped boost costs Ron; a
+       thick-oxide switch needs 11 times the width.
+     - the limit applied written down; the routes' costs.
+     - done: the row's limits in tcl/soa.tcl; the thick-oxide route tried three times
+       (Design failures, item 27); the fixed gate with a PMOS partner kept
+   * - F4
+     - Every slice bench on the extraction would take about 104 minutes on 8 cores.
+     - the slice under test extracted, its 14 neighbours schematic.
+     - next issue (the slice drawn again)
+   * - F5
+     - A fault patched into preamp.sch or ladder_seg.sch vanishes once the slice is
+       extracted.
+     - faults in blocks that stay schematic, or in schematic and layout together.
+     - next issue (the slice drawn again)
