@@ -62,24 +62,24 @@ C {sg13g2_pr/rppd.sym} 500 -300 0 0 {name=R2 w=0.5u l=40u model=rppd body=vss sp
 C {devices/lab_pin.sym} 500 -330 0 1 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 500 -270 0 1 {name=l20 lab=outp}
 T {matches R1} 590 -330 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -300 0 0 {name=M5 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.68p ad=0.68p ps=4.68u pd=4.68u
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -300 0 0 {name=M5 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} -380 -330 0 1 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} -420 -300 0 0 {name=l22 lab=ibl}
 C {devices/lab_pin.sym} -380 -270 0 1 {name=l23 lab=ibl}
 C {devices/lab_pin.sym} -380 -300 0 1 {name=l24 lab=vdd}
-T {diode for the 5 uA bleed reference} -310 -330 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=M6 l=1u w=26u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X
-as=5.24p ad=5.24p ps=33.24u pd=33.24u
+T {diode for the 5 uA bleed reference; one bleed finger} -310 -330 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=M6 l=0.5u w=13u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X
+as=2.62p ad=2.62p ps=19.32u pd=19.32u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1020 -330 0 1 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 980 -300 0 0 {name=l26 lab=ibl}
 C {devices/lab_pin.sym} 1020 -270 0 1 {name=l27 lab=outn}
 C {devices/lab_pin.sym} 1020 -300 0 1 {name=l28 lab=vdd}
-T {bleed 65 uA = 13 x M5, L = 1u for output\nresistance well above RL; Vdsat ~0.15 V < 0.3 V drop} 1090 -330 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -300 0 0 {name=M7 l=1u w=26u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X
-as=5.24p ad=5.24p ps=33.24u pd=33.24u
+T {bleed 65 uA = 13 fingers of M5. 1u/0.5u fingers, not 2u/1u:\nits drain and overlap were ~21 of ~55 fF on the output\n(tau 437 to 355 ps at ff_hot, gain 7.32 to 7.09, AC of the preamp)} 1090 -330 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -300 0 0 {name=M7 l=0.5u w=13u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X
+as=2.62p ad=2.62p ps=19.32u pd=19.32u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1520 -330 0 1 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 1480 -300 0 0 {name=l30 lab=ibl}
