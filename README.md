@@ -7,9 +7,9 @@ is auto-zeroed once per conversion by input offset storage: its input capacitors
 preamplifier's offset and are the sample-and-hold.
 
 The whole converter runs on transistors and converts the staircase right at every corner.
-The comparator at tap 8 decides a 4 mV overdrive right after a full-scale conversion at
-every corner; at the ends of the ladder it does not yet (overdrive_ends, pending: the
-decision at tap 1 is wrong at tt and ss_cold, and at tap 15 unfinished at ss_cold). A
+The comparators at taps 1, 8 and 15 decide a 4 mV overdrive right after a full-scale
+conversion at every corner (rows overdrive_4mv and overdrive_ends, schematic with the
+drawn slice's wire loads). A
 real-number model fitted from the transistors at each corner gives an SNDR of 25.48 dB or
 more near fs/10 and agrees with the transistors on every code edge within one ramp step
 (1/8 LSB); the encoder passes its self-checking bench and reset test and goes through the
@@ -19,8 +19,8 @@ and still open at ss_cold and ff_hot (see the table below and `signoff/pending`)
 ## Block diagram
 
 ```
- VIN (50 ohm) --+-- bootstrap (one gate driver for all 15 VIN switches)
-                |
+ VIN (50 ohm) ----- 15 VIN switch pairs (NMOS on vgate, PMOS on az_b)
+ VREFN -- bootstrap -- vgate (fixed VREFN + ~0.86 VDD in az, below 1.6 V)
  VREFP -[seg16]- tap15 -[seg15]- tap14 - ... - tap1 -[seg1]- VREFN (tap0)
         flash4         slice 15                      slice 1
                   slice k holds seg k, from tap k-1 to tap k, and compares VIN with tap k
@@ -31,8 +31,10 @@ and still open at ss_cold and ff_hot (see the table below and `signoff/pending`)
                   quasi-gray ROM, binary; latency 2 clkd edges) -> D[3:0]
 ```
 
-Slice (spice/slice.spice): C+ and C- (cap_cmim, ~100 fF), the NMOS VIN switch on the
-bootstrapped gate with a matching dummy on C-'s bottom plate, tap switches, PMOS feedback
+Slice (spice/slice.spice): C+ and C- (cap_cmim, ~100 fF), the VIN switch (an NMOS on the
+bootstrap's fixed 1.4 V gate and a PMOS on az_b for the upper half of the range, every
+device within the kit's 1.6 V rating) with NMOS and PMOS dummies on C-'s bottom plate,
+tap switches, PMOS feedback
 switches with gate-side dummies, `preamp` (NMOS pair, rppd loads, PMOS bleeds, and
 common-mode feedback through the tail that settles auto-zero after a full-scale cycle),
 `strongarm`, `srlatch` and its ladder segment. Leaf cells are xschem schematics in

@@ -11,9 +11,10 @@ SystemVerilog encoder with bubble correction turns the thermometer code into bin
 ## Block diagram
 
 ```
- VIN (50 ohm) --+-- bootstrap (one gate driver for all 15 VIN switches)
-                |
- VREFP -[seg16]- tap15 -[slice 15]- ... - tap1 -[slice 1]-[seg1 inside slice 1]- VREFN
+ VIN (50 ohm) ----- 15 VIN switch pairs (NMOS on vgate, PMOS on az_b)
+ VREFN -- bootstrap -- vgate (fixed VREFN + ~0.86 VDD in az, below 1.6 V)
+ VREFP -[seg16]- tap15 -[slice 15]- ... - tap1 -[slice 1]- VREFN
+                  slice k holds ladder segment k, from tap k-1 to tap k
                   every slice: C+ and C- with their switches, preamp, StrongARM,
                   SR latch and its own ladder segment
  CLK -> clkgen -> az/aze/cmp/lat/clkd -> 15 slices and the encoder
