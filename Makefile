@@ -283,7 +283,7 @@ startup: netlists cosim
 CROSS_CONFIG  := signoff/crossings/crossings.toml
 CROSS_CORNERS := ss_hot_bcs ff_hot_low ff_cold sf_low fs_low ff_hot_wcs ss_cold_bcs
 CROSS_LOCKED  := tt ss_cold ff_hot
-CROSS_BLOCKS  := az_op az_loop clkgen_timing bootstrap_level ladder_settling
+CROSS_BLOCKS  := az_op az_loop clkgen_timing bootstrap_level soa ladder_settling
 CROSS_SLICE   := overdrive offset
 CROSS_TAPS    := 1 8 15
 CROSS_JOBS ?= 3
@@ -301,6 +301,7 @@ CROSS_FIGURES_offset          := residual_mv bracket_mv unresolved late
 CROSS_FIGURES_clkgen_timing   := aze_lead_ps gap_ps cmp_to_lat_ps lat_width_ps
 CROSS_FIGURES_bootstrap_level := boot_vgs_min_mv boot_vgs_max_mv switch_gate_stress_mv
 CROSS_FIGURES_ladder_settling := tap8_err_mv
+CROSS_FIGURES_soa             := devices_flagged vgate_max_mv
 
 .PHONY: crossings
 crossings: netlists
