@@ -227,30 +227,38 @@ proc draw_preamp {} {
     preamp::resistor preamp_load -19.4 $outp_bar
     preamp::resistor preamp_load -20.0 $outn_bar
 
-    # bleed row, M5 on the axis
-    set pitch 1.38
-    foreach x {-10.17 10.17} {
-        preamp::device sg13_lv_pmos $x [expr {$bleed + 0.905}] w 2 l 1 nf 13 topc 0 botc 1 \
+    # bleed row centred on M5, end contacts of the 13-finger cells at 0.95
+    # and 12.39; the rest of the old 2u/1u row's length is left empty
+    set pitch 0.88
+    set end 12.39
+    foreach x {-6.67 6.67} {
+        preamp::device sg13_lv_pmos $x [expr {$bleed + 0.405}] w 1 l 0.5 nf 13 topc 0 botc 1 \
             viasrc 0 viadrn 0 viagate 0
     }
-    preamp::device sg13_lv_pmos 0 [expr {$bleed + 0.905}] w 2 l 1 nf 1 topc 0 botc 1 \
+    preamp::device sg13_lv_pmos 0 [expr {$bleed + 0.405}] w 1 l 0.5 nf 1 topc 0 botc 1 \
         viasrc 0 viadrn 0 viagate 0
-    foreach x {-19.83 19.83} {
-        preamp::device sg13_lv_pmos $x [expr {$bleed + 1.095}] w 2 l 1 nf 1 topc 1 botc 0 \
+    foreach x {-12.83 12.83} {
+        preamp::device sg13_lv_pmos $x [expr {$bleed + 0.595}] w 1 l 0.5 nf 1 topc 1 botc 0 \
             viasrc 0 viadrn 0 viagate 0
     }
 
     # bleed drains: A is M6, B is M7; the right half mirrors the left with
-    # A and B exchanged
+    # A and B exchanged. Drains on B rise above the 1 um fingers to their track.
     set track_a [expr {$bleed + 0.25}]
     set shield [expr {$bleed + 1.0}]
     set track_b [expr {$bleed + 1.75}]
+    set drain_top [expr {$bleed + 0.93}]
     foreach {k device} {1 B 3 A 5 B 7 A 9 A 11 B 13 A} {
         foreach side {-1 1} {
-            set x [expr {$side * (19.14 - $k * $pitch)}]
+            set x [expr {$side * ($end - $k * $pitch)}]
             set net $device
             if {$side > 0} {set net [expr {$device eq "A" ? "B" : "A"}]}
-            preamp::via $x [expr {$net eq "A" ? $track_a : $track_b}]
+            if {$net eq "A"} {
+                preamp::via $x $track_a
+            } else {
+                preamp::strip $x $drain_top $track_b
+                preamp::via $x $track_b
+            }
         }
     }
     preamp::rect m2 -15.15 [expr {$track_a - 0.15}] 17.91 [expr {$track_a + 0.15}]
@@ -260,26 +268,24 @@ proc draw_preamp {} {
     preamp::rect m2 -16.6 [expr {$shield - 0.15}] 16.6 [expr {$shield + 0.15}]
     for {set k 2} {$k <= 12} {incr k 2} {
         foreach side {-1 1} {
-            preamp::via [expr {$side * (19.14 - $k * $pitch)}] $shield
+            preamp::via [expr {$side * ($end - $k * $pitch)}] $shield
         }
     }
-    preamp::via -0.69 $shield
+    preamp::via -0.44 $shield
 
     # sources and dummies to vdd
-    set drain_top [expr {$bleed + 1.93}]
     for {set k 0} {$k <= 12} {incr k 2} {
         foreach side {-1 1} {
-            preamp::strip [expr {$side * (19.14 - $k * $pitch)}] $drain_top $rail
+            preamp::strip [expr {$side * ($end - $k * $pitch)}] $drain_top $rail
         }
     }
-    preamp::strip -0.69 $drain_top $rail
-    preamp::rect m1 -20.65 $drain_top -19.01 $rail
-    preamp::rect m1 19.01 $drain_top 21.03 $rail
-    preamp::rect m1 20.39 [expr {$bleed + 0.07}] 21.03 $rail
+    preamp::strip -0.44 $drain_top $rail
+    preamp::rect m1 -13.40 $drain_top -12.26 $rail
+    preamp::rect m1 12.26 $drain_top 13.40 $rail
 
     # ibl gate bar
     preamp::rect m1 -$half [expr {$bleed - 0.44}] 18.93 [expr {$bleed - 0.14}]
-    preamp::strip 0.69 [expr {$bleed - 0.14}] [expr {$bleed + 0.07}]
+    preamp::strip 0.44 [expr {$bleed - 0.14}] [expr {$bleed + 0.07}]
 
     # load ends and output runs
     set outn_end [expr {$outn_bar - 0.25}]
@@ -292,7 +298,7 @@ proc draw_preamp {} {
     preamp::rect m2 -17.91 $run -17.61 [expr {$track_b + 0.15}]
     preamp::rect m2 -19.83 [expr {$outp_end - 0.15}] -17.61 [expr {$outp_end + 0.15}]
     preamp::via -19.68 $outp_end
-    preamp::rect m1 20.73 [expr {$outp_bar - 0.48}] 21.03 [expr {$bleed + 0.07}]
+    preamp::rect m1 20.73 [expr {$outp_bar - 0.48}] 21.03 $rail
     preamp::via -20.28 $outn_end
     preamp::rect m2 -20.43 [expr {$outn_end - 0.15}] -20.13 [expr {$rail + 0.75}]
     preamp::via -20.28 [expr {$rail + 0.6}]
