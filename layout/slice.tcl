@@ -136,34 +136,58 @@ proc draw_slice {} {
         lib::stack [expr {$x_tap($switch) + 2.9}] 3.7 2 3
     }
 
-    # VIN switch and its dummy, above the tap switches
-    set y_device 7.5
-    set x_dummy 10.2
-    set x_vin 17.2
-    lib::mos sg13_lv_nmos $x_vin $y_device 1 0.13 1 topc 1 botc 0
-    lib::mos sg13_lv_nmos $x_dummy $y_device 1.25 0.13 1 topc 1 botc 0
-    foreach {x w} [list $x_vin 1 $x_dummy 1.25] {
-        set gate [expr {$y_device + $w / 2.0 + 0.14}]
-        lib::rect m1 [expr {$x - 0.15}] $gate [expr {$x + 0.15}] 8.8
-        lib::stack $x 8.6 1 3
+    # VIN switches and their dummies in one row above the xn row, mirrored
+    # about the midpoint of the xn and xp leads: the NMOS outside with their
+    # inner columns on the leads, the PMOS inside in one n-well, the dummies
+    # on the xn side
+    set x_lead(xn) 10.8
+    set x_lead(xp) [expr {$x_tap(Xtp) + 0.3}]
+    set x_pair [expr {($x_lead(xn) + $x_lead(xp)) / 2.0}]
+    set x_nd [expr {$x_lead(xn) - 0.255}]
+    set x_ns [expr {$x_lead(xp) + 0.255}]
+    set x_pd [expr {$x_pair - 1.0}]
+    set x_ps [expr {$x_pair + 1.0}]
+    set y_row 11.0
+    lib::mos sg13_lv_nmos $x_ns [expr {$y_row + 2.0}] 4 0.13 1 topc 1 botc 0
+    lib::mos sg13_lv_nmos $x_nd [expr {$y_row + 2.0}] 4 0.13 1 topc 1 botc 0
+    lib::mos sg13_lv_pmos $x_ps [expr {$y_row + 2.5}] 5 0.13 2 topc 1 botc 0
+    lib::mos sg13_lv_pmos $x_pd [expr {$y_row + 2.5}] 5 0.13 1 topc 1 botc 0
+
+    # n-well tied to the vdd rail through an ntap under it
+    set well_left [expr {$x_pd - 0.715}]
+    set well_right [expr {$x_ps + 0.97}]
+    lib::rect nwell $well_left [expr {$y_row - 0.31}] $well_right 21.39
+    lib::rect nsd [expr {$well_left + 0.25}] 20.85 [expr {$well_right - 0.25}] 21.15
+    lib::rect nsc [expr {$well_left + 0.32}] 20.92 [expr {$well_right - 0.32}] 21.08
+
+    # gates up to a vgate row and an az_b row on Metal3 above the devices
+    set y_vgate [expr {$y_row + 6.0}]
+    set y_az_b [expr {$y_row + 6.8}]
+    lib::rect m1 [expr {$x_ps - 0.385}] [expr {$y_row + 5.14}] [expr {$x_ps + 0.385}] [expr {$y_row + 5.3}]
+    foreach {x y_pad y_line} [list $x_nd 4 $y_vgate $x_ns 4 $y_vgate $x_pd 5 $y_az_b $x_ps 5 $y_az_b] {
+        lib::rect m1 [expr {$x - 0.13}] [expr {$y_row + $y_pad + 0.14}] [expr {$x + 0.13}] $y_line
+        lib::stack $x $y_line 1 3
     }
-    lib::rect m3 [expr {$x_dummy - 0.2}] 8.45 [expr {$x_vin + 0.2}] 8.75
-    lib::stack $x_vin 8.6 3 4
+    lib::rect m3 [expr {$x_nd - 0.2}] [expr {$y_vgate - 0.15}] [expr {$line(vgate) + 0.2}] [expr {$y_vgate + 0.15}]
+    lib::stack $line(vgate) $y_vgate 3 4
+    lib::rect m3 [expr {$line(az_b) - 0.2}] [expr {$y_az_b - 0.15}] [expr {$x_ps + 0.2}] [expr {$y_az_b + 0.15}]
+    lib::stack $line(az_b) $y_az_b 3 4
 
-    # dummy: source and drain both on xn
-    lib::via1 [expr {$x_dummy - 0.255}] $y_device
-    lib::via1 [expr {$x_dummy + 0.255}] $y_device
-    lib::rect m2 [expr {$x_dummy - 0.355}] [expr {$y_device - 0.15}] [expr {$x_dummy + 0.355}] [expr {$y_device + 0.15}]
-    lib::stack $x_dummy $y_device 2 4
+    # drains along the bottom on Metal2 to the leads
+    set y_drain [expr {$y_row + 0.35}]
+    foreach x [list [expr {$x_nd - 0.255}] $x_lead(xn) [expr {$x_pd - 0.255}] [expr {$x_pd + 0.255}] $x_ps $x_lead(xp)] {
+        lib::cut $x $y_drain
+    }
+    lib::rect m2 [expr {$x_nd - 0.405}] [expr {$y_drain - 0.15}] [expr {$x_pd + 0.405}] [expr {$y_drain + 0.15}]
+    lib::rect m2 [expr {$x_ps - 0.15}] [expr {$y_drain - 0.15}] [expr {$x_lead(xp) + 0.15}] [expr {$y_drain + 0.15}]
 
-    # VIN switch: drain to xp on the left, source to vin on the right
-    set x_xp 16.3
-    lib::via1 [expr {$x_vin - 0.255}] $y_device
-    lib::via1 [expr {$x_vin + 0.255}] $y_device
-    lib::rect m2 [expr {$x_xp - 0.2}] [expr {$y_device - 0.15}] [expr {$x_vin - 0.155}] [expr {$y_device + 0.15}]
-    lib::rect m2 [expr {$x_vin + 0.155}] [expr {$y_device - 0.15}] [expr {$line(vin) + 0.2}] [expr {$y_device + 0.15}]
-    lib::stack $x_xp $y_device 2 4
-    lib::stack $line(vin) $y_device 2 4
+    # vin: the switches' sources on a Metal3 row to the vin line
+    set y_source [expr {$y_row + 1.1}]
+    foreach x [list [expr {$x_ps - 0.51}] [expr {$x_ps + 0.51}] [expr {$x_ns + 0.255}]] {
+        lib::stack $x $y_source 1 3 0
+    }
+    lib::rect m3 [expr {$x_ps - 0.71}] [expr {$y_source - 0.15}] [expr {$line(vin) + 0.2}] [expr {$y_source + 0.15}]
+    lib::stack $line(vin) $y_source 3 4
 
     # bottom plates: each taken down through a via stack at its own plate and
     # out to the left on Metal3; xp passes below Xfn so that it does not cross
@@ -175,22 +199,26 @@ proc draw_slice {} {
     lib::wide_stack $x_plate(XCn) $y_xn 3 5
     lib::wide_stack $x_plate(XCp) $y_xp 3 5
 
-    # xn: tap switches, dummy, C- bottom plate
-    foreach switch {Xtna Xtnc Xtp} {
+    # xn: tap switches, dummies, C- bottom plate
+    # The xn and xp leads keep to Metal2 except where xn crosses the tap row:
+    # a Metal4 riser beside the az_b or vgate line couples that line to one
+    # plate only.
+    foreach switch {Xtna Xtnc} {
         lib::stack [expr {$x_tap($switch) + 0.3}] 1.55 2 3
     }
     lib::rect m3 [expr {$x_tap(Xtna) + 0.1}] 1.4 [expr {$x_tap(Xtnc) + 0.5}] 1.7
-    lib::stack $x_dummy 1.55 3 4
-    lib::rect m4 [expr {$x_dummy - 0.15}] 1.55 [expr {$x_dummy + 0.15}] $y_xn
-    lib::stack $x_dummy $y_xn 3 4
-    lib::rect m3 [expr {$x_dummy - 0.2}] [expr {$y_xn - 0.15}] $x_plate(XCn) [expr {$y_xn + 0.15}]
+    set y_hop 5.6
+    lib::stack $x_lead(xn) 1.55 3 4
+    lib::rect m4 [expr {$x_lead(xn) - 0.15}] 1.55 [expr {$x_lead(xn) + 0.15}] $y_hop
+    lib::stack $x_lead(xn) $y_hop 2 4
+    lib::rect m2 [expr {$x_lead(xn) - 0.15}] $y_hop [expr {$x_lead(xn) + 0.15}] $y_drain
+    lib::stack $x_lead(xn) $y_xn 2 3
+    lib::rect m3 [expr {$x_lead(xn) - 0.2}] [expr {$y_xn - 0.15}] $x_plate(XCn) [expr {$y_xn + 0.15}]
 
-    # xp: C+ switch, VIN switch, C+ bottom plate
-    lib::rect m3 [expr {$x_tap(Xtp) + 0.1}] 1.4 [expr {$x_xp + 0.2}] 1.7
-    lib::stack $x_xp 1.55 3 4
-    lib::rect m4 [expr {$x_xp - 0.15}] 1.55 [expr {$x_xp + 0.15}] [expr {max($y_xp, $y_device)}]
-    lib::stack $x_xp $y_xp 3 4
-    lib::rect m3 [expr {$x_xp - 0.2}] [expr {$y_xp - 0.15}] $x_plate(XCp) [expr {$y_xp + 0.15}]
+    # xp: C+ switch, VIN switches, C+ bottom plate, up from the C+ switch's a
+    lib::rect m2 [expr {$x_lead(xp) - 0.15}] 1.42 [expr {$x_lead(xp) + 0.15}] $y_drain
+    lib::stack $x_lead(xp) $y_xp 2 3
+    lib::rect m3 [expr {$x_lead(xp) - 0.2}] [expr {$y_xp - 0.15}] $x_plate(XCp) [expr {$y_xp + 0.15}]
 
     # feedback switches: vss down to the preamplifier's rail, vdd, aze and
     # aze_b in on Metal3 from lines beside the preamplifier; the right-hand
