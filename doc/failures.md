@@ -266,3 +266,26 @@ Each design failure met, its cause and its fix (or its state where the fix is st
     overdrive on VIN itself, R34). The C- side gets both dummies; the PMOS dummy's width
     sets the no-mismatch residual (10u: -8.2 mV at tt, none: +10.3 mV, 5u: -0.66, -0.06
     and +0.02 mV at tt, ss_cold, ff_hot; `offset` with 0 samples).
+
+28. **The preamp was designed to a third of its drawn load (R37, R33, R38).** With the
+    slice's wire estimates set to the second floorplan's extracted totals (outputs 19 fF,
+    gates 7.3 fF, bottom plates 15.3 fF), `az_op` read gain at lat 7.05, 7.48, 5.42 at tt,
+    ss_cold, ff_hot and 4.88 at ff_hot with 1.14 V (from 8.13, 8.88, 6.42 with 2 to 4 fF),
+    on the thin-oxide switch; an AC run of the preamp with that load gave open-loop 7.39
+    and a 448 ps time constant at ff_hot against 596 ps from cmp to lat. Attempts, each
+    `signoff sim` on the working tree:
+    - tail and bleed currents 1.8 and 2 times (bias tree only): gain at ff_hot 5.81, at
+      1.14 V 4.51, tail margin 76 mV at ff_hot; not kept.
+    - C+ and C- 11 x 11 um (~180 fF): alpha 0.61 and 0.62 at tt and ff_hot but 0.35 at
+      ss_cold, gain 6.75, 6.00, 5.33; not kept.
+    - neutralising devices (6u/0.3u, source and drain on the opposite output, gate on
+      each input) against the pair's Miller term: alpha 0.69, 0.53, 0.66 but gain 6.12,
+      5.80, 4.76 (their junctions load the outputs); not kept.
+    - bleed sources as 13 fingers of 1u/0.5u instead of 2u/1u: their drains were ~21 of
+      ~55 fF on the output; time constant 437 to 355 ps at ff_hot, open-loop gain 7.32 to
+      7.09 (AC); kept.
+    - clkgen's lat timed from two mirrored ramps (R38): cmp to lat 1063, 1089, 1041 ps at
+      tt, ss_cold, ff_hot (596 to 1044 before); kept. With both: gain at lat 8.14, 7.15,
+      6.94, and 6.44 at ff_hot with 1.14 V; the rows (6) are met, the aim of 7 at ff_hot and
+      at 1.14 V and alpha >= 0.75 are not (alpha 0.54, 0.40, 0.53). A second stage or a
+      cascoded pair is the next step (R31 to R33 open).
