@@ -23,6 +23,8 @@ Rck clks clk 50
 
 * phases: lat from clkgen with the column's lat load, 15 StrongARM clocks and the line
 Xclk clk az az_b aze aze_b cmp cmp_b lat clkd vdd vss clkgen
+* clkgen's held ramp level starts at its reset level, so that lat starts high
+.ic v(xclk.vh)={vdd}
 Cclkd clkd vss 20f
 Cwaz az vss 45f
 Cwazb az_b vss 45f

@@ -19,6 +19,11 @@ Ibias bsup ibias {ibias}
 Vck clks 0 PULSE(0 {vdd} 0.2n 50p 50p {tclk/2 - 50p} {tclk})
 Rck clks clk 50
 Xclk clk az az_b aze aze_b cmp cmp_b lat clkd vdd vss clkgen
+* clkgen's held ramp level vh has no value at t = 0 (it is set in each clk-high half):
+* start it at its reset level, VDD, so that the first conversion starts in cmp with lat
+* high, as the benches' phase reference expects (left floating, ss_cold seeds started
+* with lat low)
+.ic v(xclk.vh)={vdd}
 Cclkd clkd vss 20f
 Xboot vrefn az az_b vgate vdd vss bootstrap
 Xbias ibias ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 ib15
