@@ -89,18 +89,20 @@ if tlf0 gt taz1 - 20p - edge
   echo "offset: failed, no room for the input step between lat and az"
   quit 1
 end
-if tlf0 + cycles*tper + 10p gt tend
+if tlf0 + cycles*tper + 60p gt tend
   echo "offset: failed, the transient ends before the last lat falls"
   quit 1
 end
 
-* The search reads each decision 10 ps after its lat falls, then ramps VIN to the next
+* The search reads each decision 60 ps after its lat falls: the first lat of the run,
+* from the fixture's start, falls earlier in its period than the later ones, and at
+* ss_cold a 10 ps margin read some decisions before lat had fallen. It then ramps VIN to the next
 * value before az starts tracking again (after the sampling instant, so the held
 * sample is untouched). The last cycle runs on to the end of the transient.
 let rampend = 0
 let k = 1
 while k le cycles
-  let tstop = tlf0 + k*tper + 10p
+  let tstop = tlf0 + k*tper + 60p
   if k eq cycles
     let tstop = tend
   end
