@@ -289,3 +289,17 @@ Each design failure met, its cause and its fix (or its state where the fix is st
       6.94, and 6.44 at ff_hot with 1.14 V; the rows (6) are met, the aim of 7 at ff_hot and
       at 1.14 V and alpha >= 0.75 are not (alpha 0.54, 0.40, 0.53). A second stage or a
       cascoded pair is the next step (R31 to R33 open).
+
+29. **The offset bench read decisions before lat fell at ss_cold (new clkgen).** With
+    clkgen's lat timed from ramps, `make offset` at ss_cold failed 15 of 30 seeds: 13 with
+    "the latch did not resolve cycle 1" and 2 with "no room for the input step between lat
+    and az"; the nominal run at tap 15 failed the same way, which would have stopped the
+    model's fit. Two causes: clkgen's held ramp level has no value at t = 0, so a seed could
+    start with lat low (first seen as "lat did not start high" on 24 of 30 seeds); and the
+    run's first lat, from the fixture's start, falls earlier in its period than the later
+    ones, so reading each decision 10 ps after tlf0 + k T came before the later lat falls
+    (in seed 2 the StrongARM had resolved at 4.67 ns, the read was at 4.90 ns, before lat
+    fell). Fix: the fixture starts the held level at its reset level (VDD), and the search
+    reads 60 ps after the fall; the nominal runs at taps 1, 8, 15 at ss_cold then pass
+    (-2.71, +1.20, +2.18 mV). The two "no room" seeds were not rerun before this round's
+    CI.
