@@ -56,6 +56,9 @@ Vrn vrefn 0 {vrefn}
 Vck clks 0 PULSE(0 {vdd} 0.2n 50p 50p {tclk/2 - 50p} {tclk})
 Rck clks clk 50
 Xclk clk az az_b aze aze_b cmp cmp_b lat clkd vdd vss clkgen
+* clkgen's held ramp level starts at its reset level (it has no value at t = 0; left
+* floating, the operating point failed at ss_cold)
+.ic v(xclk.vh)={vdd}
 Xboot vrefn az az_b vgb vdd vss bootstrap
 XMg1 sw1 vgb vin vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMg2 sw2 vgb vin vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
