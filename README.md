@@ -43,10 +43,10 @@ common-mode feedback through the tail that settles auto-zero after a full-scale 
 ## Results
 
 The datasheet (`doc/datasheet.md`) gives the results for users of the IP, with its plots.
-The table below is the designers' view. Transistor figures are schematic figures (the
-converter's benches still simulate the schematic slice), from the `signoff run` of CI on a
-clean clone at commit 24e9f32, which reproduced the figures of the earlier CI runs at
-7ec5e04, bb71217 and 2ca102b, unless the run column says otherwise. Model figures come
+The table below is the designers' view. Transistor figures are schematic figures, with the
+slice's wire estimates set to the drawn slice's extracted totals (the converter's benches
+still simulate the schematic slice), from the `signoff run` of CI on a clean clone at
+commit ae4487f, unless the run column says otherwise. Model figures come
 from `flash4_model` with the parameters fitted at each corner in the same run. Corners:
 tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, wcs passives), ff_hot (ff, 1.26 V, 105 C,
 bcs passives).
@@ -54,22 +54,23 @@ bcs passives).
 | figure | tt | ss_cold | ff_hot | limit | met | run |
 |---|---|---|---|---|---|---|
 | staircase, wrong codes of 64 | 0 | 0 | 0 | 0 | met | `staircase` |
-| power | 5.24 mW | 4.66 mW | 5.78 mW | 9 mW at tt | met (tt) | `staircase` |
-| wrong decisions on +/-4 mV after a full-scale cycle | 0 | 0 | 0 | 0 | met; extracted: pending | `overdrive` |
-| latch slack at +/-4 mV (lat fall less resolution) | 807 ps | 409 ps | 1040 ps | | | `overdrive` |
-| auto-zero loop phase margin | 94.9 deg | 85.4 deg | 95.4 deg | 60 deg | met | `az_loop` |
-| preamp gain | 8.13 | 8.88 | 6.42 | 6 | met | `az_op` |
-| tail Vds minus Vdsat | 137 mV | 90 mV | 184 mV | 0 | met | `az_op` |
-| input divider alpha | 0.54 | 0.46 | 0.54 | aim 0.85 | missed | `az_op` |
-| preamp settling at lat, input-referred | -1.5 mV | -3.7 mV | -2.2 mV | aim 1 mV | pending | `az_op` |
-| residual offset, abs(mean) + 3 sigma, 30 seeds | 5.71 mV | 9.48 mV | 10.03 mV | 8 mV | met / pending / pending | `make offset` at 3ec25a4 and 9da2a9e, and CI at 7ec5e04 (mean -1.30, -0.20, -1.77 mV; sigma 1.47, 3.09, 2.75 mV; every sample valid) |
-| offset stored on the capacitors in az, sigma, same seeds | 1.80 mV | 1.86 mV | 1.74 mV | datasheet | | `make offset` raw_mv (preamp offset times A / (1 + A)) |
-| preamp and latch offset without auto-zero, at the preamp gates, sigma | 2.67 mV | 2.58 mV | 3.01 mV | datasheet | | `make offset-open`, seeds 1 to 30 on its own netlist, circuit of 2c02826 |
-| no-mismatch residual | -1.40 mV | -0.08 mV | -1.54 mV | aim +/-1 mV | pending / met / pending | `offset` with no mismatch, signoff sim at b3c8237 and 297175a |
+| power | 5.56 mW | 4.93 mW | 6.16 mW | 9 mW at tt | met (tt) | `staircase` |
+| wrong decisions on +/-4 mV after a full-scale cycle, tap 8 | 0 | 0 | 0 | 0 | met; extracted: pending | `overdrive` |
+| the same at taps 1 and 15 | 0 | 0 | 0 | 0 | met | `overdrive` (row overdrive_ends) |
+| latch slack at +/-4 mV, tap 8 (lat fall less resolution) | 491 ps | 334 ps | 576 ps | | | `overdrive` |
+| devices past their rating after the operating point | 0 | 0 | 0 | 0 | met | `soa` (row soa_devices; vgate at most 1.42, 1.38, 1.46 V) |
+| auto-zero loop phase margin | 86.9 deg | 78.7 deg | 89.1 deg | 60 deg | met | `az_loop`, signoff sim at d71cd99 |
+| preamp gain at the start of lat | 8.14 | 7.15 | 6.94 | 6 (aim 7) | met | `az_op` |
+| the same at ff_hot with 1.14 V | | | 6.44 | 6 (aim 7) | met | `az_op` (row preamp_gain_low_supply) |
+| tail Vds minus Vdsat | 135 mV | 89 mV | 183 mV | 0 | met | `az_op` |
+| input divider alpha | 0.54 | 0.40 | 0.53 | aim 0.75 | missed | `az_op` |
+| preamp settling at lat, input-referred | -0.20 mV | -2.39 mV | -0.06 mV | aim 1 mV | met / pending / met | `az_op` |
+| residual offset, abs(mean) + 3 sigma, 30 seeds | 4.00 mV | 8.52 mV on 15 seeds | 6.53 mV | 8 mV (aim 5) | met / pending / met | `make offset` at f32def5 (tt) and 97c2022 (ss_cold, ff_hot): mean 0.07, 1.20, 0.18 mV; sigma 1.31, 2.44, 2.12 mV; at ss_cold 15 of 30 seeds failed in the bench (Design failures, item 29) |
+| no-mismatch residual | -0.66 mV | -0.06 mV | +0.02 mV | aim +/-1 mV | met | `offset` with no mismatch, signoff sim at e4d1bc6 (before the new clkgen) |
 | encoder through d_cosim, 52 known vectors with bubbles | 0 mismatches | | | 0 | met | `make enc-vectors` (Verilator) |
-| SNDR near fs/10, -0.5 dBFS, worst of five offset seeds | 25.65 dB | 25.48 dB | 25.71 dB | 23 dB | met | `model` (model) |
-| SNDR near fs/2 (stretch) | 25.28 dB | 24.24 dB | 25.52 dB | 22 dB | met | `model` (model) |
-| model against transistors, largest code-edge difference | 0 LSB | 0.125 LSB | 0.125 LSB | 0.3 LSB | met | `agree` (ramp of 1/8 LSB a conversion) |
+| SNDR near fs/10, -0.5 dBFS, worst of five offset seeds | 25.64 dB | 25.48 dB | 25.67 dB | 23 dB | met | `model` (model) |
+| SNDR near fs/2 (stretch) | 25.51 dB | 25.28 dB | 25.58 dB | 22 dB | met | `model` (model) |
+| model against transistors, largest code-edge difference | 0.125 LSB | 0.125 LSB | 0 LSB | 0.3 LSB | met | `agree` (ramp of 1/8 LSB a conversion) |
 | encoder bench in Icarus, failed checks of 2001 | 0 | | | 0 | met | `logic` |
 | output bits unknown in reset | 0 | | | 0 | met | `logic` |
 | encoder layout, violations after routing | 0 | | | 0 | met | `flow` (stock OpenROAD flow) |
@@ -83,12 +84,10 @@ r16_aims, and the overdrive row on the extracted slice under slice:spec:overdriv
 the schematic it is met). Where the corners differ, the words are for tt / ss_cold /
 ff_hot. A row with no limit has no word.
 
-Rows kept from the crossings (`make crossings`, schematic), both missed and pending
-(figures from the CI runs at 2ca102b and 24e9f32): preamp_gain_low_supply, the gain at
-ff_hot with 1.14 V (5.78 against 6), and overdrive_ends, the slice at taps 1 and 15 (one
-wrong decision at tap 1 at tt and ss_cold and one unfinished at tap 15 at ss_cold; right at
-ff_hot). The crossings and the error budget's benches are recorded in `doc/crossings.md`
-and `doc/error-budget.md`.
+Rows kept from the crossings (`make crossings`, schematic): preamp_gain_low_supply, the
+gain at ff_hot with 1.14 V, and overdrive_ends, the slice at taps 1 and 15; both are met
+since this round's VIN switch pair and clkgen. The crossings and the error budget's benches
+are recorded in `doc/crossings.md` and `doc/error-budget.md` (not rerun in this round).
 
 ## Layout
 

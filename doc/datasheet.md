@@ -66,14 +66,15 @@ sampling instant, one exact latency in the RTL, the model, the benches and this 
 ![phases](phases.png)
 
 Phase times after the rising CLK edge at the pin, from the fit's track deck (schematic,
-column of 15 slices), as the model bench read them in the CI run at commit 24e9f32:
+column of 15 slices), as the model bench read them in the CI run at commit ae4487f (the
+input lag row from the CI run at 24e9f32, before this round's VIN switch pair):
 
 | time | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sampling instant (aze falls) | 2.36 ns | 2.50 ns | 2.27 ns |
-| sampling instant to lat | 1.11 ns | 1.48 ns | 0.87 ns |
+| sampling instant (aze falls) | 2.41 ns | 2.57 ns | 2.32 ns |
+| sampling instant to lat | 1.40 ns | 1.53 ns | 1.32 ns |
 | lat to q valid | 0.21 ns | 0.28 ns | 0.17 ns |
-| clkd rise | 0.75 ns | 1.00 ns | 0.60 ns |
+| clkd rise | 0.78 ns | 1.03 ns | 0.63 ns |
 | input lag (held sample behind a moving VIN) at 0.4 / 0.6 / 0.8 V | 194 / 147 / 148 ps | 245 / 134 / 127 ps | 176 / 148 / 150 ps |
 
 ## Results
@@ -84,20 +85,21 @@ made it. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, wcs passives), f
 
 | figure | tt | ss_cold | ff_hot | limit | source and run |
 |---|---|---|---|---|---|
-| wrong codes on a 64-conversion mid-code staircase | 0 | 0 | 0 | 0 | schematic, `staircase`, CI |
-| power (supply, references, bias) | 5.24 mW | 4.66 mW | 5.78 mW | 9 mW at tt | schematic, `staircase`, CI |
-| wrong decisions on +/-4 mV after a full-scale cycle, slice at tap 8 | 0 | 0 | 0 | 0 | schematic, `overdrive`, CI |
-| the same at taps 1 and 15 | 1 (tap 1) | 1 at tap 1, 1 at tap 15 | 0 | 0 (open) | schematic, `overdrive` at taps 1 and 15, CI |
-| auto-zero loop phase margin | 94.9 deg | 85.4 deg | 95.4 deg | 60 deg | schematic, `az_loop`, CI |
-| preamp gain at the start of lat | 8.13 | 8.88 | 6.42 | 6 | schematic, `az_op`, CI |
-| preamp gain at 1.14 V | | | 5.78 | 6 (open) | schematic, `az_op` at vdd = 1.14, CI |
-| tail device Vds less Vdsat | 137 mV | 90 mV | 184 mV | 0 | schematic, `az_op`, CI |
-| residual offset, abs(mean) + 3 sigma, 30 seeds | 5.71 mV | 9.48 mV | 10.03 mV | 8 mV (open) | schematic, `make offset` |
-| SNDR, -0.5 dBFS near fs/10, worst of five seeds | 25.65 dB | 25.48 dB | 25.71 dB | 23 dB | model, `model`, CI |
-| SNDR, -0.5 dBFS near fs/2, worst of five seeds | 25.28 dB | 24.24 dB | 25.52 dB | 22 dB (stretch) | model, `model`, CI |
-| largest code-edge difference, model against transistors | 0 LSB | 0.125 LSB | 0.125 LSB | 0.3 LSB | model and schematic, `agree`, CI |
+| wrong codes on a 64-conversion mid-code staircase | 0 | 0 | 0 | 0 | schematic, `staircase`, CI at ae4487f |
+| power (supply, references, bias) | 5.56 mW | 4.93 mW | 6.16 mW | 9 mW at tt | schematic, `staircase`, CI at ae4487f |
+| wrong decisions on +/-4 mV after a full-scale cycle, slice at tap 8 | 0 | 0 | 0 | 0 | schematic, `overdrive`, CI at ae4487f |
+| the same at taps 1 and 15 | 0 | 0 | 0 | 0 | schematic, `overdrive` at taps 1 and 15, CI at ae4487f |
+| auto-zero loop phase margin | 86.9 deg | 78.7 deg | 89.1 deg | 60 deg | schematic, `az_loop`, signoff sim at d71cd99 |
+| preamp gain at the start of lat | 8.14 | 7.15 | 6.94 | 6 | schematic, `az_op`, CI at ae4487f |
+| preamp gain at 1.14 V | | | 6.44 | 6 | schematic, `az_op` at vdd = 1.14, CI at ae4487f |
+| tail device Vds less Vdsat | 135 mV | 89 mV | 183 mV | 0 | schematic, `az_op`, CI at ae4487f |
+| residual offset, abs(mean) + 3 sigma, 30 seeds | 4.00 mV | 8.52 mV (15 of 30 seeds ran) | 6.53 mV | 8 mV (open at ss_cold) | schematic, `make offset` at f32def5 (tt) and 97c2022 |
+| SNDR, -0.5 dBFS near fs/10, worst of five seeds | 25.64 dB | 25.48 dB | 25.67 dB | 23 dB | model, `model`, CI at ae4487f |
+| SNDR, -0.5 dBFS near fs/2, worst of five seeds | 25.51 dB | 25.28 dB | 25.58 dB | 22 dB (stretch) | model, `model`, CI at ae4487f |
+| largest code-edge difference, model against transistors | 0.125 LSB | 0.125 LSB | 0 LSB | 0.3 LSB | model and schematic, `agree`, CI at ae4487f |
 | encoder bench, failed checks of 2001 | 0 | | | 0 | RTL in Icarus, `logic`, CI |
 | output bits unknown in reset, of 100 | 0 | | | 0 | RTL in Icarus, `logic`, CI |
+| devices past their rating after the operating point (kit check) | 0 | 0 | 0 | 0 | schematic, `soa`, CI at ae4487f |
 | encoder layout: violations after routing | 0 | | | 0 | stock OpenROAD flow, `flow`, CI |
 | encoder layout: worst setup and hold slack, slow and fast corners, 5% derate | 0.425 ns, 0.271 ns | | | 0 | stock OpenROAD flow, `flow`, CI |
 
@@ -128,10 +130,13 @@ ten conversions. Runs: `make offset` started at 3ec25a4 (tt, ss_cold) and 9da2a9
 
 ![offset histogram](offset_histogram.png)
 
-The residual offset is met at tt and missed at ss_cold and ff_hot, where the latch's own
-offset reaches the decision through a preamp that has only about three times the input at
-lat (alpha about 0.5). It stays open in the project's list of open items with its three
-recorded attempts.
+The histogram and the paragraph above are from the runs named there, before this round's
+VIN switch pair, preamp bleeds and clkgen. With them (`make offset` at f32def5 for tt and
+97c2022 for ss_cold and ff_hot) the residual offset is 4.00 mV at tt and 6.53 mV at ff_hot,
+met; at ss_cold 15 of 30 seeds failed in the bench's read timing (Design failures, item
+29) and the other 15 give 8.52 mV, so the row stays open there. The latch's own offset
+still reaches the decision through alpha A of only about 3 to 4 at lat (alpha 0.40 to
+0.54), against the aim of 7.
 
 ## Dynamic performance
 
