@@ -324,16 +324,17 @@ check. States as of the comparator's redesign (work in progress in this round).
        tcl/soa.tcl (thin oxide 1.6 V on every pair; thick oxide 3.0 V).
      - row soa_devices (``soa`` with its post script tcl/soa.tcl; tests/soa.test on
        log excerpts)
-     - met on the schematic: 0 devices at tt, ss_cold and ff_hot (signoff sim at
-       e4d1bc6); the drawn slice follows in this round
+     - met on the schematic: 0 devices at tt, ss_cold and ff_hot (CI at ae4487f); the
+       drawn slice has the new switch pair (DRC clean, LVS matched)
    * - R31
      - alpha 0.46 to 0.54 against the 0.85 aim.
      - binding row (residual)
      - alpha of 0.75 or more with the drawn wiring: the preamp's input capacitance
        and its Miller term.
      - ``az_op`` alpha at three corners
-     - open: 0.56, 0.40, 0.56 at tt, ss_cold, ff_hot with the wire estimates of R37
-       (signoff sim at e4d1bc6)
+     - open: 0.54, 0.40, 0.53 at tt, ss_cold, ff_hot with the wire estimates of R37
+       (CI at ae4487f); a larger C+, and neutralising devices, were tried (Design
+       failures, item 28)
    * - R32
      - The StrongARM's threshold sigma 4.5 to 6.9 mV at its input, over alpha A of 3
        to 3.6, is most of the residual offset at ss_cold and ff_hot.
@@ -341,7 +342,8 @@ check. States as of the comparator's redesign (work in progress in this round).
      - alpha A at the start of lat of 7 or more, StrongARM sigma <= 5 mV, memory
        under 2 mV.
      - ``make latch-offset``, ``offset`` (30 seeds a corner)
-     - open
+     - open: residual 4.00 mV (tt), 6.53 mV (ff_hot), 8.52 mV on 15 seeds (ss_cold),
+       ``make offset`` at f32def5 and 97c2022; alpha A at lat about 3 to 4
    * - R33
      - The preamp still settles at lat; gain at lat falls with the drawn load
        (5.43 on the second floorplan's extraction at ff_hot) and at 1.14 V.
@@ -349,8 +351,9 @@ check. States as of the comparator's redesign (work in progress in this round).
      - gain of 7 or more at lat at every corner and at ff_hot with 1.14 V, settled
        within 1 mV, with the drawn load; phases from clock edges (R38).
      - ``az_op`` gain and settle_mv; row preamp_gain_low_supply
-     - open: with the estimates of R37, gain 6.75, 6.50, 5.21 (tt, ss_cold, ff_hot)
-       and 4.70 at ff_hot with 1.14 V (signoff sim at e4d1bc6)
+     - rows met, aim open: with the estimates of R37, the preamp's smaller bleeds and
+       the new clkgen, gain 8.14, 7.15, 6.94 (tt, ss_cold, ff_hot) and 6.44 at ff_hot
+       with 1.14 V (CI at ae4487f); settled to -0.20, -2.39, -0.06 mV (aim 1 mV)
    * - R34
      - Taps and C+'s plate carry the last conversion at the sampling instant
        (4.5 to 5.8 mV at tap 8; plate 3.8 to 6.5 mV).
@@ -367,8 +370,8 @@ check. States as of the comparator's redesign (work in progress in this round).
      - project row
      - met by the redesign.
      - row overdrive_ends
-     - met on the schematic at e4d1bc6: 0 wrong at taps 1 and 15 at tt, ss_cold and
-       ff_hot, with the new VIN switch pair (signoff sim)
+     - met on the schematic: 0 wrong at taps 1 and 15 at tt, ss_cold and ff_hot (CI at
+       ae4487f)
    * - R36
      - Sampling instant spread 32.7 ps between slices at ss_cold (budget 10 ps).
      - stretch row
@@ -390,7 +393,8 @@ check. States as of the comparator's redesign (work in progress in this round).
      - phases from clock edges or delays within 20 % over the corners, lat >= 500 ps
        at ss_cold.
      - ``clkgen_timing`` at three corners
-     - open
+     - done on the schematic: lat timed from two mirrored ramps; cmp to lat 1045, 1066,
+       1027 ps (within 4 %), lat 683, 572, 772 ps (signoff sim at d71cd99)
 
 Plan of the comparator's redesign (F1 to F5)
 --------------------------------------------
@@ -413,7 +417,7 @@ Plan of the comparator's redesign (F1 to F5)
      - Gain >= 7 at ff 1.14 V cannot come from current alone (tail margin) nor from a
        longer cmp out of today's delay chains (lat 77 ps at ss_cold).
      - phases from clock edges (R38); a second resistively loaded stage allowed.
-     - open, with R33 and R38
+     - R38 done; gain 6.44 at ff 1.14 V against the aim of 7: open, with R33
    * - F3
      - The kit flags thick-oxide Vdb and Vsb above 1.6 V; a capped boost costs Ron; a
        thick-oxide switch needs 11 times the width.

@@ -284,8 +284,10 @@ Each design failure met, its cause and its fix (or its state where the fix is st
     - bleed sources as 13 fingers of 1u/0.5u instead of 2u/1u: their drains were ~21 of
       ~55 fF on the output; time constant 437 to 355 ps at ff_hot, open-loop gain 7.32 to
       7.09 (AC); kept.
-    - clkgen's lat timed from two mirrored ramps (R38): cmp to lat 1063, 1089, 1041 ps at
-      tt, ss_cold, ff_hot (596 to 1044 before); kept. With both: gain at lat 8.14, 7.15,
+    - clkgen's lat timed from two mirrored ramps (R38): cmp to lat 1045, 1066, 1027 ps and
+      lat 683, 572, 772 ps at tt, ss_cold, ff_hot (`clkgen_timing`, signoff sim at
+      d71cd99; 770, 1044, 596 ps before); kept. The message of commit f32def5 quotes 1063,
+      1089, 1041 ps from an earlier iteration of the same design. With both: gain at lat 8.14, 7.15,
       6.94, and 6.44 at ff_hot with 1.14 V; the rows (6) are met, the aim of 7 at ff_hot and
       at 1.14 V and alpha >= 0.75 are not (alpha 0.54, 0.40, 0.53). A second stage or a
       cascoded pair is the next step (R31 to R33 open).
