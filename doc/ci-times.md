@@ -1,4 +1,16 @@
 # CI times
+## Clean-clone runs of this round
+
+- At ae4487f: 29.2 min of wall time, 166 CPU minutes; flash.toml failed on az_phase_margin
+  (the az_loop operating point at ss_cold with the new clkgen; fixed in d71cd99), so
+  slice.toml did not run.
+- At d71cd99: 35.3 min of wall time, 194 CPU minutes (three short clkgen_timing runs shared
+  the machine for about a minute); flash.toml SIGNOFF PASS; slice.toml failed only because
+  signoff/pending still listed overdrive_4mv, which the extraction now meets. The next
+  commit removes that row and nothing else that CI reads; `signoff run signoff/slice.toml
+  --only spec,faults` on it ends OPEN (residual_offset pending). A whole clean-clone run
+  of that commit was not made in this round.
+
 
 The whole `.ci/run` took 1377 s (23.0 min of wall time, 126 CPU minutes) on a clean
 clone with an empty HOME, on 8 cores with no other work running, at commit 24e9f32.
