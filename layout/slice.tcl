@@ -334,6 +334,11 @@ proc draw_slice {} {
     # StrongARM supplies
     lib::stack $line(vdd_arm) 11.95 1 4
 
+    # the latch's rows, from layout/srlatch.tcl
+    foreach name {yqb yq yp top} {
+        set sr($name) [set ::srlatch::$name]
+    }
+
     # sa_n to the latch's s_n, over the top of the StrongARM
     set x_sa_n [expr {$x_arm + 4.84}]
     set x_s_n [expr {$x_latch - 0.6}]
@@ -342,10 +347,10 @@ proc draw_slice {} {
     lib::rect m3 [expr {$x_sa_n - 0.15}] 10.2 [expr {$x_sa_n + 0.15}] [expr {$y_sa_n + 0.15}]
     lib::rect m3 [expr {$x_sa_n - 0.15}] [expr {$y_sa_n - 0.15}] [expr {$x_s_n + 0.2}] [expr {$y_sa_n + 0.15}]
     lib::stack $x_s_n $y_sa_n 3 4
-    lib::rect m4 [expr {$x_s_n - 0.15}] 1.42 [expr {$x_s_n + 0.15}] $y_sa_n
-    lib::rect m1 $x_s_n 1.31 [expr {$x_latch + 0.3}] 1.53
-    lib::via1 $x_s_n 1.42
-    lib::stack $x_s_n 1.42 2 4
+    lib::rect m4 [expr {$x_s_n - 0.15}] $sr(yqb) [expr {$x_s_n + 0.15}] $y_sa_n
+    lib::rect m1 $x_s_n [expr {$sr(yqb) - 0.11}] [expr {$x_latch + 0.3}] [expr {$sr(yqb) + 0.11}]
+    lib::via1 $x_s_n $sr(yqb)
+    lib::stack $x_s_n $sr(yqb) 2 4
 
     # sa_p to the latch's r_n, round its right side and under sa_n's run
     set x_sa_p [expr {$x_arm + 2.96}]
@@ -354,19 +359,22 @@ proc draw_slice {} {
     lib::stack $x_sa_p $y_sa_p 2 3
     lib::rect m3 [expr {$x_sa_p - 0.2}] [expr {$y_sa_p - 0.15}] [expr {$x_r_n + 0.2}] [expr {$y_sa_p + 0.15}]
     lib::stack $x_r_n $y_sa_p 3 4
-    lib::rect m4 [expr {$x_r_n - 0.15}] 1.82 [expr {$x_r_n + 0.15}] $y_sa_p
-    lib::rect m1 [expr {$x_latch + 3.17}] 1.71 $x_r_n 1.93
-    lib::via1 $x_r_n 1.82
-    lib::stack $x_r_n 1.82 2 4
+    lib::rect m4 [expr {$x_r_n - 0.15}] $sr(yq) [expr {$x_r_n + 0.15}] $y_sa_p
+    lib::rect m1 [expr {$x_latch + 3.17}] [expr {$sr(yq) - 0.11}] $x_r_n [expr {$sr(yq) + 0.11}]
+    lib::via1 $x_r_n $sr(yq)
+    lib::stack $x_r_n $sr(yq) 2 4
 
-    # latch supply and q out at the right edge
-    lib::stack $line(vdd_latch) 3.2 1 4
+    # latch supply on its vdd rail, and q out at the right edge above r_n's
+    # via stack
+    lib::stack $line(vdd_latch) [expr {$sr(top) - 0.22}] 1 4
     set x_q [expr {$x_latch + 0.97}]
+    set y_q_via [expr {$sr(yq) + 0.43}]
+    set y_q [expr {$sr(yq) + 0.78}]
     # via2 straight on the q column: a landing pad would leave a notch
-    lib::square via2 $x_q 2.25 0.2
-    lib::square m3 $x_q 2.25 0.4
-    lib::rect m3 [expr {$x_q - 0.2}] 2.25 [expr {$x_q + 0.2}] 2.75
-    lib::rect m3 [expr {$x_q - 0.2}] 2.45 $width 2.75
+    lib::square via2 $x_q $y_q_via 0.2
+    lib::square m3 $x_q $y_q_via 0.4
+    lib::rect m3 [expr {$x_q - 0.2}] $y_q_via [expr {$x_q + 0.2}] [expr {$y_q + 0.15}]
+    lib::rect m3 [expr {$x_q - 0.2}] [expr {$y_q - 0.15}] $width [expr {$y_q + 0.15}]
 
     # ports in the schematic's order
     foreach name {vin vgate} {
@@ -379,7 +387,7 @@ proc draw_slice {} {
     }
     lib::pin ib m3 [expr {$width - 0.4}] [expr {$y_ib - 0.15}] $width [expr {$y_ib + 0.15}]
     lib::pin ibl m3 [expr {$width - 0.4}] [expr {$y_ibl - 0.15}] $width [expr {$y_ibl + 0.15}]
-    lib::pin q m3 [expr {$width - 0.4}] 2.45 $width 2.75
+    lib::pin q m3 [expr {$width - 0.4}] [expr {$y_q - 0.15}] $width [expr {$y_q + 0.15}]
     lib::pin vdd m1 0 20.85 $width 21.35
     lib::pin vss m1 0 0 $width 0.5
 
@@ -392,7 +400,7 @@ proc draw_slice {} {
     lib::name outn m2 [expr {$x_outn_arm - 3.6}] [expr {$y_out_pin - 0.2}] [expr {$x_outn_arm - 3.2}] [expr {$y_out_pin + 0.2}]
     lib::name sa_p m3 [expr {$x_latch + 1.0}] [expr {$y_sa_p - 0.15}] [expr {$x_latch + 1.4}] [expr {$y_sa_p + 0.15}]
     lib::name sa_n m3 [expr {$x_latch - 1.4}] [expr {$y_sa_n - 0.15}] [expr {$x_latch - 1.0}] [expr {$y_sa_n + 0.15}]
-    lib::name qb m2 [expr {$x_latch + 2.37}] 1.95 [expr {$x_latch + 2.63}] 2.44
+    lib::name qb m2 [expr {$x_latch + 2.37}] [expr {$sr(yq) + 0.13}] [expr {$x_latch + 2.63}] [expr {$sr(yp) + 0.15}]
 
     select clear
     writeall force slice {*}[cellname list children slice]
