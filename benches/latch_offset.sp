@@ -34,8 +34,9 @@ Xfp outn inp vss vdd vdd vss tgate_fb
 Xfn outp inn vss vdd vdd vss tgate_fb
 Xsa outn outp lat sa_p sa_n vdd vss strongarm
 Xsr sa_n sa_p q qb vdd vss srlatch
-Cwop outp vss 3f
-Cwon outn vss 3f
+* wire loads as the slice's estimates (R37: the second floorplan's extracted totals)
+Cwop outp vss 19f
+Cwon outn vss 19f
 Cwq q vss 10f
 .ic v(q)=0 v(qb)={vdd}
 

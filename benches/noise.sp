@@ -37,8 +37,9 @@ Vgp inp 0 DC 0.8 AC 1
 Vgn inn 0 DC 0.8
 Xpa inp inn outp outn ib8 ibl8 vdd vss preamp
 Xsa outn outp vss sap san vdd vss strongarm
-Cwop outp vss 3f
-Cwon outn vss 3f
+* wire loads as the slice's estimates (R37: the second floorplan's extracted totals)
+Cwop outp vss 19f
+Cwon outn vss 19f
 
 * alpha: a preamp driven through C+ and C-, gates held at the level through 1 GOhm
 * (a corner near 1 kHz, read at 100 MHz)

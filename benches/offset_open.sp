@@ -45,10 +45,11 @@ Xsr sa_n sa_p q qb vdd vss srlatch
 * feedback switches held open: their junctions load the preamp outputs as in cmp
 Xfp outn inp vss vdd vdd vss tgate_fb
 Xfn outp inn vss vdd vdd vss tgate_fb
-Cwinp inp vss 2f
-Cwinn inn vss 2f
-Cwop outp vss 3f
-Cwon outn vss 3f
+Cwinp inp vss 7.3f
+Cwinn inn vss 7.3f
+* wire loads as the slice's estimates (R37: the second floorplan's extracted totals)
+Cwop outp vss 19f
+Cwon outn vss 19f
 Cwq q vss 10f
 .ic v(q)=0 v(qb)={vdd}
 

@@ -34,9 +34,12 @@ Cwcmpb cmp_b vss 45f
 Cwlat lat vss 45f
 Cwvg vgate vss 45f
 Cwvin vin vss 45f
-* each SR latch starts resolved to q = 0 (R18; the drawn slice's extraction carries no
-* initial condition of its own)
+* each SR latch starts resolved to q = 0, its StrongARM's outputs in the state that
+* set it (R18; the drawn slice's extraction carries no initial condition of its own)
 .ic v(q1)=0 v(xs1.qb)={vdd} v(q2)=0 v(xs2.qb)={vdd} v(q3)=0 v(xs3.qb)={vdd} v(q4)=0 v(xs4.qb)={vdd} v(q5)=0 v(xs5.qb)={vdd}
 + v(q6)=0 v(xs6.qb)={vdd} v(q7)=0 v(xs7.qb)={vdd} v(q8)=0 v(xs8.qb)={vdd} v(q9)=0 v(xs9.qb)={vdd} v(q10)=0 v(xs10.qb)={vdd}
 + v(q11)=0 v(xs11.qb)={vdd} v(q12)=0 v(xs12.qb)={vdd} v(q13)=0 v(xs13.qb)={vdd} v(q14)=0 v(xs14.qb)={vdd} v(q15)=0 v(xs15.qb)={vdd}
+.ic v(xs1.sa_p)=0 v(xs1.sa_n)={vdd} v(xs2.sa_p)=0 v(xs2.sa_n)={vdd} v(xs3.sa_p)=0 v(xs3.sa_n)={vdd} v(xs4.sa_p)=0 v(xs4.sa_n)={vdd} v(xs5.sa_p)=0 v(xs5.sa_n)={vdd}
++ v(xs6.sa_p)=0 v(xs6.sa_n)={vdd} v(xs7.sa_p)=0 v(xs7.sa_n)={vdd} v(xs8.sa_p)=0 v(xs8.sa_n)={vdd} v(xs9.sa_p)=0 v(xs9.sa_n)={vdd} v(xs10.sa_p)=0 v(xs10.sa_n)={vdd}
++ v(xs11.sa_p)=0 v(xs11.sa_n)={vdd} v(xs12.sa_p)=0 v(xs12.sa_n)={vdd} v(xs13.sa_p)=0 v(xs13.sa_n)={vdd} v(xs14.sa_p)=0 v(xs14.sa_n)={vdd} v(xs15.sa_p)=0 v(xs15.sa_n)={vdd}
 .ends flash4

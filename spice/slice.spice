@@ -13,8 +13,10 @@
 Xseg tap_lo tap vss ladder_seg
 * defined start (R18): at t = 0 clk is low, so the slice is in cmp with lat high and
 * the SR latch, with no decision yet, has no unique operating point; at ss_cold the
-* solver fails on it. It starts resolved to q = 0; the first conversion is warm-up.
-.ic v(q)=0 v(qb)={vdd}
+* solver fails on it. It starts resolved to q = 0, with the StrongARM's outputs in the
+* state that set it (sa_p low): regenerating at t = 0, the StrongARM left some
+* mismatch seeds at ss_cold with no operating point. The first conversion is warm-up.
+.ic v(q)=0 v(qb)={vdd} v(sa_p)=0 v(sa_n)={vdd}
 * input capacitors: 8.2u x 8.2u cap_cmim ~100 fF each (kT/C 0.2 mV; with the pair's
 * Cgs ~25 fF and the switches, alpha ~0.75). Top plate (PLUS) at the preamp gate,
 * the bottom plate, with its larger parasitic, on the driven side (bottom-plate sampling).

@@ -55,10 +55,16 @@ Cwlat lat vss 45f
 Cwvg vgate vss 45f
 Cwvin vin vss 45f
 * each SR latch starts resolved to q = 0 (the drawn slice's extraction carries no
-* initial condition of its own)
+* initial condition of its own), with its StrongARM's outputs at the state that
+* set it: at t = 0 lat is high and each StrongARM is regenerating, which at ss_cold
+* left some mismatch seeds with no operating point (offset at ss_cold, 2 of 30 seeds)
 .ic v(q)=0 v(xs8.qb)={vdd} v(qd1)=0 v(xd1.qb)={vdd} v(qd2)=0 v(xd2.qb)={vdd} v(qd3)=0 v(xd3.qb)={vdd} v(qd4)=0 v(xd4.qb)={vdd}
 + v(qd5)=0 v(xd5.qb)={vdd} v(qd6)=0 v(xd6.qb)={vdd} v(qd7)=0 v(xd7.qb)={vdd} v(qd9)=0 v(xd9.qb)={vdd} v(qd10)=0 v(xd10.qb)={vdd}
 + v(qd11)=0 v(xd11.qb)={vdd} v(qd12)=0 v(xd12.qb)={vdd} v(qd13)=0 v(xd13.qb)={vdd} v(qd14)=0 v(xd14.qb)={vdd} v(qd15)=0 v(xd15.qb)={vdd}
+.ic v(xs8.sa_p)=0 v(xs8.sa_n)={vdd}
++ v(xd1.sa_p)=0 v(xd1.sa_n)={vdd} v(xd2.sa_p)=0 v(xd2.sa_n)={vdd} v(xd3.sa_p)=0 v(xd3.sa_n)={vdd} v(xd4.sa_p)=0 v(xd4.sa_n)={vdd} v(xd5.sa_p)=0 v(xd5.sa_n)={vdd}
++ v(xd6.sa_p)=0 v(xd6.sa_n)={vdd} v(xd7.sa_p)=0 v(xd7.sa_n)={vdd} v(xd9.sa_p)=0 v(xd9.sa_n)={vdd} v(xd10.sa_p)=0 v(xd10.sa_n)={vdd} v(xd11.sa_p)=0 v(xd11.sa_n)={vdd}
++ v(xd12.sa_p)=0 v(xd12.sa_n)={vdd} v(xd13.sa_p)=0 v(xd13.sa_n)={vdd} v(xd14.sa_p)=0 v(xd14.sa_n)={vdd} v(xd15.sa_p)=0 v(xd15.sa_n)={vdd}
 * defined start: the preamp gates float at t = 0 (cmp), and with mismatch the operating
 * point at ss_cold fails without a level for them; the first auto-zero sets them. inp
 * sits 40 mV above inn, the side the SR latch's q = 0 stands for, so that each StrongARM,
