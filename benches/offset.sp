@@ -5,6 +5,10 @@
 * reltol 1e-4 in 0.6 of its time; a 20 ps cap read 0.36 mV low
 .param tap = 8
 .options method=trap reltol=1e-3
+* 1 GOhm from each node to ground (the configuration's 1 TOhm left two of 30 mismatch
+* seeds at ss_cold with no operating point, 5 and 6, every node NaN): 1 nA at 1 V, which
+* moves a 100 fF plate by 10 uV in 1 ns
+.options rshunt=1e9
 .csparam vhalf = {vdd/2}
 .csparam vlow = {0.1*vdd}
 .csparam vddc = {vdd}

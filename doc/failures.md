@@ -305,3 +305,38 @@ Each design failure met, its cause and its fix (or its state where the fix is st
     reads 60 ps after the fall; the nominal runs at taps 1, 8, 15 at ss_cold then pass
     (-2.71, +1.20, +2.18 mV). The two "no room" seeds were not rerun before this round's
     CI.
+
+30. **The SR latch set q after lat fell at ss_cold, and some seeds had no operating
+    point.** `make offset` at ss_cold on b79dc27 (the fix of item 29 in place) gave 20 of
+    30 seeds. Eight failed with "the latch did not resolve cycle 1": read at seed 7, the
+    StrongARM's sa_n fell at 4.65 ns for the full-scale input, but q, driven by the SR
+    latch's 0.5u/0.13u PMOS into its 15 fF, reached 90 % only at 5.00 ns, after lat fell
+    (4.89 ns) and after the bench's read at 4.95 ns. The encoder reads q 220 to 350 ps
+    after lat falls, so with a StrongARM that resolves late (small inputs) the margin was
+    gone. Fix: the SR latch's PMOS 1.5u and NMOS 1u; at seed 7 q reaches 90 % at 4.84 ns,
+    50 ps before lat falls. Two seeds (5 and 12, and 5 and 11 with the new latch) failed
+    the transient's operating point ("no room for the input step", every node NaN): at
+    t = 0 lat is high, so each StrongARM regenerates, and with mismatch at ss_cold the
+    solver found no point. Fix: the StrongARM outputs start in the state that set q = 0
+    (sa_p low), beside the SR latch's own initial condition; seed 5's operating point then
+    converges (a scratch run of its deck).
+31. **residual_offset against this issue's 5 mV aim on the schematic (three attempts this
+    round).** Seeds 1 to 30, `signoff sim offset --samples 30` on working trees:
+    (1) the SR latch of item 30: ff_hot 5.92 mV (mean 0.18, sigma 1.91; 6.53 before),
+    ss_cold 8.59 mV on 27 seeds (mean 1.79, sigma 2.27). (2) with it, the StrongARM's pair
+    12u/0.35u and its PMOS 2u/0.2u (latch sigma at tt 4.65 to 4.05 mV, `latch_offset`
+    with the drawn wire load): ff_hot 5.52 mV (mean 0.09, sigma 1.81), ss_cold 7.22 mV on
+    25 seeds (mean 0.97, sigma 2.08), but the preamp's gain at lat fell from 6.93 to 6.76
+    (6.44 to 6.28 at 1.14 V) and three seeds at ss_cold failed the search with "no
+    resolved decision of one sign": the larger latch stays undecided with 1.9 to 2.0 mV at
+    its input until lat falls, 572 ps at ss_cold; not kept. Larger single devices changed
+    the latch's sigma at tt little (cross-coupled NMOS 4u: 4.47 mV; PMOS 3u/0.2u:
+    4.58 mV): no one device dominates it. (3) the circuit of (1) with the operating-point
+    fix, `make offset` at 2141653: figures in the error budget. Analysis: at ss_cold one
+    seed (7) fails on the memory of the previous conversion: 5.9 mV of input after a
+    -14.7 mV conversion gives the preamp -1.45 mV at lat, where 4.8 mV gives -5.6 mV, the
+    same memory that R33 and R34 measure (the preamp and C+'s plate still moving at lat);
+    and alpha at ss_cold is 0.40, where the tap switches at mid-rail conduct least. The
+    5 mV aim needs alpha A at lat near 7 at ss_cold (now about 2.9) and the tap switches'
+    restore within the compare phase: a second gain stage and tap switches with more gate
+    drive, with the layout that follows them; not reached in this issue.
