@@ -1,7 +1,7 @@
 * az_loop: stability of the preamplifier's unity-feedback loop during auto-zero (R8).
 * The loop of one slice in az: preamp, the two feedback switches (tgate_fb, closed),
 * C+ and C- with their bottom plates on VIN (through the VIN switch pair, the NMOS's gate
-* at the level the bootstrap holds in az) and on tap 8 (through a tgate), the
+* at the level the bootstrap holds in az) and on tap 8 (through two tgates), the
 * StrongARM load in precharge and its SR latch. Both feedback paths are broken by
 * DC-closed probes driven in anti-phase; Tian's method (benches/lib/tian_pm.inc)
 * gives the loop gain. The preamp is biased by the bias tree (its other 14 branches
@@ -102,6 +102,9 @@ XMsp xp vss vin vdd sg13_lv_pmos w=10u l=0.13u ng=2 m=1 as=3.4p ad=1.9p ps=21.36
 XMsd xn vgate xn vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMspd xn vss xn vdd sg13_lv_pmos w=5u l=0.13u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 Xtna xn tap vdd vss vdd vss tgate
+Xtna2 xn tap vdd vss vdd vss tgate
+XMtpdn xp vdd xp vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtpdp xp vss xp vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XCp lp_p xp cap_cmim w=8.2u l=8.2u
 XCn lp_n xn cap_cmim w=8.2u l=8.2u
 Xpa lp_p lp_n outp outn ib ibl vdd vss preamp

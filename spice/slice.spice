@@ -38,10 +38,27 @@ XMsp xp az_b vin vdd sg13_lv_pmos w=10u l=0.13u ng=2 m=1 as=3.4p ad=1.9p ps=21.3
 XMsd xn vgate xn vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMspd xn az_b xn vdd sg13_lv_pmos w=5u l=0.13u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 * C+ to tap k in cmp; C- to tap k in az and in cmp through switches driven like C+'s,
-* so that tap motion reaches both plates through equal impedances.
+* so that tap motion reaches both plates through equal impedances. Each is two tgates
+* (8u NMOS, 16u PMOS): at ss_cold and mid-rail (tap 8, 0.6 V of 1.14 V) both halves sit
+* near threshold, and with one tgate C+'s plate was still 3 to 10 mV from the tap at
+* lat and C-'s 1.4 mV from it at the sampling instant (offset at ss_cold, waveforms);
+* two give alpha 0.49 against 0.40 and sigma of the residual 1.43 against 2.23 mV at
+* ss_cold (30 seeds).
 Xtp xp tap cmp cmp_b vdd vss tgate
+Xtp2 xp tap cmp cmp_b vdd vss tgate
 Xtna xn tap az az_b vdd vss tgate
+Xtna2 xn tap az az_b vdd vss tgate
+* dummy of C-'s az switches on C+'s plate, drain and source both on xp: the az edges
+* then reach xp as they reach xn. Without it the kick at az's fall differed by 7 mV
+* between the plates, and C+'s slow restore at ss_cold carried it to lat. Its size is
+* set by the no-mismatch residual (offset, 0 samples) at ss_cold, where the restore is
+* slowest: none -7.2 mV, 4u/8u +8.0 mV, 2u/4u -0.19 mV (-0.45 and -0.42 mV at tt and
+* ff_hot).
+XMtpdn xp az xp vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtpdp xp az_b xp vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* C-'s cmp switches, as C+'s
 Xtnc xn tap cmp cmp_b vdd vss tgate
+Xtnc2 xn tap cmp cmp_b vdd vss tgate
 * feedback switches: each device's drain to its own gate during aze
 Xfp outn inp aze aze_b vdd vss tgate_fb
 Xfn outp inn aze aze_b vdd vss tgate_fb
