@@ -65,6 +65,15 @@ proc lib::place {cell instance x y {mirrored_width 0}} {
     identify $instance
 }
 
+# block instance flipped about its horizontal axis, its lower left corner at
+# x y; the block's own bottom edge then lies at y + height
+proc lib::place_flipped {cell instance x y height} {
+    set top [expr {$y + $height}]
+    box values $x $top $x $top
+    getcell $cell v child 0 0
+    identify $instance
+}
+
 # device from the kit's generator, diffusion centred at x y, without vias,
 # flattened into the edit cell; the generator centres its bounding box, so a
 # poly contact on one side only moves the diffusion by 0.095 um

@@ -60,11 +60,27 @@ proc draw_slice {} {
     # blocks; the feedback switches sit in the preamplifier's empty lower half,
     # each beside its input pin and below its output run
     lib::place ladder_seg Xseg 0 0
+    # tap switches: each is two tgates, one in the lower row and one above it,
+    # flipped, so that the two rows share the n-well and their vdd rails
+    # overlap; a column holds one switch, so each plate's halves lie one over
+    # the other
     set x_tap(Xtna) 7.6
     set x_tap(Xtnc) 11.6
     set x_tap(Xtp) 15.6
+    set tgate_top 5.75
+    # the upper row's vdd rail overlaps the lower row's, 0.23 um up, where its
+    # n-tap clears the lower row's by the Activ space (one tap with both rows'
+    # contact rows would break the contact space)
+    set y_row2 [expr {$tgate_top - 0.5 + 0.23}]
     foreach switch {Xtna Xtnc Xtp} {
         lib::place tgate $switch $x_tap($switch) 0
+        lib::place_flipped tgate ${switch}2 $x_tap($switch) $y_row2 $tgate_top
+    }
+    # the upper row's rows of the cell, as the cell's own (en 0.83, a 1.55,
+    # b 3.7, enb 4.92, vss rail 0 to 0.5) seen flipped
+    set row2_top [expr {$y_row2 + $tgate_top}]
+    foreach {name y} {en 0.83 a 1.55 b 3.7 enb 4.92 vss 0.25} {
+        set y2($name) [expr {$row2_top - $y}]
     }
     lib::place tgate_fb Xfn $x_fn $y_fb
     lib::place tgate_fb Xfp $x_fp $y_fb 2.7
@@ -107,33 +123,58 @@ proc draw_slice {} {
     lib::rect m2 [expr {$x_fn + 2.6}] $y_b [expr {$x_inn_pin + 0.15}] [expr {$y_b + 0.26}]
     lib::rect m2 [expr {$x_inp_pin - 0.15}] $y_b [expr {$x_fp + 0.1}] [expr {$y_b + 0.26}]
 
-    # tap and VIN switch gates: en and enb rows on Metal3
+    # C+'s dummy of C-'s az switches: half a tgate beside C+'s switch in the
+    # lower row, its gates picked up on its right
+    set x_dum [expr {$x_tap(Xtp) + 4.0}]
+    set x_dum_pick [expr {$x_dum + 1.1}]
+    set x_dum_right [expr {$x_dum + 1.2}]
+
+    # tap switch gates: each row's en on Metal3 rows to the az and cmp lines;
+    # the lower row's enb on Metal3 rows to the az_b and cmp_b lines, the
+    # upper row's joined to it on Metal2 past the shared vdd rail
     foreach switch {Xtna Xtnc Xtp} {
         set x [expr {$x_tap($switch) - 0.45}]
-        foreach y {0.83 4.92} {
+        foreach y [list 0.83 4.92 $y2(en) $y2(enb)] {
             lib::rect m1 [expr {$x - 0.1}] [expr {$y - 0.08}] $x_tap($switch) [expr {$y + 0.08}]
             lib::via1 $x $y
+        }
+        foreach y [list 0.83 4.92 $y2(en)] {
             lib::stack $x $y 2 3
         }
+        lib::square m2 $x $y2(enb) 0.4
+        lib::rect m2 [expr {$x - 0.15}] 4.92 [expr {$x + 0.15}] $y2(enb)
     }
-    lib::rect m3 [expr {$x_tap(Xtna) - 0.65}] 0.63 [expr {$line(az) + 0.2}] 1.03
+    foreach y [list 0.83 $y2(en)] {
+        lib::rect m3 [expr {$x_tap(Xtna) - 0.65}] [expr {$y - 0.2}] [expr {$line(az) + 0.2}] [expr {$y + 0.2}]
+        lib::rect m3 [expr {$x_tap(Xtnc) - 0.65}] [expr {$y - 0.2}] [expr {$x_tap(Xtp) - 0.25}] [expr {$y + 0.2}]
+        lib::stack $line(az) $y 3 4
+        lib::stack $line(cmp) $y 3 4
+    }
     lib::rect m3 [expr {$x_tap(Xtna) - 0.65}] 4.72 [expr {$line(az_b) + 0.2}] 5.12
-    lib::rect m3 [expr {$x_tap(Xtnc) - 0.65}] 0.63 [expr {$x_tap(Xtp) - 0.25}] 1.03
     lib::rect m3 [expr {$x_tap(Xtnc) - 0.65}] 4.72 [expr {$x_tap(Xtp) - 0.25}] 5.12
-    lib::stack $line(az) 0.83 3 4
     lib::stack $line(az_b) 4.92 3 4
-    lib::stack $line(cmp) 0.83 3 4
     lib::stack $line(cmp_b) 4.92 3 4
 
-    # switch supplies: the three vdd rails joined and taken to the vdd line
-    lib::rect m1 $x_tap(Xtna) 5.25 [expr {$x_tap(Xtp) + 3.2}] 6.0
-    lib::stack $line(vdd_left) 5.75 1 4
+    # switch supplies: the shared vdd rails joined, on to the dummy, and taken
+    # to the vdd line below the upper row's enb bar; the upper row's vss rails
+    # joined and taken down to the vss rail on a Metal4 riser left of the
+    # switches, clear of the ladder's resistor
+    lib::rect m1 $x_tap(Xtna) 5.25 $x_dum_right 5.75
+    lib::stack $line(vdd_left) 5.55 1 4
+    set x_vss2 6.4
+    lib::rect m1 [expr {$x_vss2 - 0.2}] [expr {$y2(vss) - 0.25}] [expr {$x_tap(Xtp) + 3.2}] [expr {$y2(vss) + 0.25}]
+    lib::stack $x_vss2 $y2(vss) 1 4
+    lib::rect m4 [expr {$x_vss2 - 0.15}] 0.25 [expr {$x_vss2 + 0.15}] $y2(vss)
+    lib::stack $x_vss2 0.25 1 4
 
-    # tap: from the ladder's hi bar to the three switches
+    # tap: from the ladder's hi bar to the lower row's switches, and from each
+    # of those to the one above it on Metal2 along the cells' right edges
     lib::rect m3 5.7 3.5 [expr {$x_tap(Xtp) + 3.3}] 4.05
     lib::stack 5.9 3.88 2 3
     foreach switch {Xtna Xtnc Xtp} {
-        lib::stack [expr {$x_tap($switch) + 2.9}] 3.7 2 3
+        set x [expr {$x_tap($switch) + 2.9}]
+        lib::stack $x 3.7 2 3
+        lib::rect m2 [expr {$x - 0.15}] 3.7 [expr {$x + 0.15}] $y2(b)
     }
 
     # VIN switches and their dummies in one row above the xn row, mirrored
@@ -147,7 +188,7 @@ proc draw_slice {} {
     set x_ns [expr {$x_lead(xp) + 0.255}]
     set x_pd [expr {$x_pair - 1.0}]
     set x_ps [expr {$x_pair + 1.0}]
-    set y_row 11.0
+    set y_row 12.0
     lib::mos sg13_lv_nmos $x_ns [expr {$y_row + 2.0}] 4 0.13 1 topc 1 botc 0
     lib::mos sg13_lv_nmos $x_nd [expr {$y_row + 2.0}] 4 0.13 1 topc 1 botc 0
     lib::mos sg13_lv_pmos $x_ps [expr {$y_row + 2.5}] 5 0.13 2 topc 1 botc 0
@@ -191,34 +232,62 @@ proc draw_slice {} {
 
     # bottom plates: each taken down through a via stack at its own plate and
     # out to the left on Metal3; xp passes below Xfn so that it does not cross
-    # outp's riser
-    set y_xn 10.3
+    # outp's riser; xn's run lies between the upper tap row and the VIN row,
+    # 0.85 um clear of that row's cmp bar (0.48 um gave xn 0.14 fF more on cmp)
+    set y_xn [expr {$row2_top + 0.37}]
     set y_xp 5.2
     set x_plate(XCn) [expr {$x_cap(XCn) + 0.5}]
     set x_plate(XCp) [expr {$x_cap(XCp) - 0.1}]
     lib::wide_stack $x_plate(XCn) $y_xn 3 5
     lib::wide_stack $x_plate(XCp) $y_xp 3 5
 
-    # xn: tap switches, dummies, C- bottom plate
-    # The xn and xp leads keep to Metal2 except where xn crosses the tap row:
-    # a Metal4 riser beside the az_b or vgate line couples that line to one
-    # plate only.
-    foreach switch {Xtna Xtnc} {
-        lib::stack [expr {$x_tap($switch) + 0.3}] 1.55 2 3
+    # xn: tap switches, dummies, C- bottom plate. In each tap row the a bars
+    # of the two C- switches are joined on Metal2, and xn rises on Metal2
+    # through C-'s cmp switches as xp does through C+'s (the same column of
+    # the cell) to the VIN row's drain bar. A Metal4 riser between the az_b
+    # and cmp lines, with Metal3 bars beside the en rows, gave xn 0.5
+    # to 0.75 fF more of each of az, az_b and cmp in extraction (failures,
+    # item 32).
+    set x_riser(xn) [expr {$x_tap(Xtnc) + 0.3}]
+    foreach y [list 1.55 $y2(a)] {
+        lib::rect m2 [expr {$x_tap(Xtna) + 2.6}] [expr {$y - 0.13}] [expr {$x_tap(Xtnc) + 0.2}] [expr {$y + 0.13}]
     }
-    lib::rect m3 [expr {$x_tap(Xtna) + 0.1}] 1.4 [expr {$x_tap(Xtnc) + 0.5}] 1.7
-    set y_hop 5.6
-    lib::stack $x_lead(xn) 1.55 3 4
-    lib::rect m4 [expr {$x_lead(xn) - 0.15}] 1.55 [expr {$x_lead(xn) + 0.15}] $y_hop
-    lib::stack $x_lead(xn) $y_hop 2 4
-    lib::rect m2 [expr {$x_lead(xn) - 0.15}] $y_hop [expr {$x_lead(xn) + 0.15}] $y_drain
-    lib::stack $x_lead(xn) $y_xn 2 3
-    lib::rect m3 [expr {$x_lead(xn) - 0.2}] [expr {$y_xn - 0.15}] $x_plate(XCn) [expr {$y_xn + 0.15}]
+    lib::rect m2 [expr {$x_riser(xn) - 0.15}] 1.42 [expr {$x_riser(xn) + 0.15}] $y_drain
+    lib::stack $x_riser(xn) $y_xn 2 3
+    lib::rect m3 [expr {$x_riser(xn) - 0.2}] [expr {$y_xn - 0.15}] $x_plate(XCn) [expr {$y_xn + 0.15}]
 
     # xp: C+ switch, VIN switches, C+ bottom plate, up from the C+ switch's a
+    # through the upper row's a bar
     lib::rect m2 [expr {$x_lead(xp) - 0.15}] 1.42 [expr {$x_lead(xp) + 0.15}] $y_drain
     lib::stack $x_lead(xp) $y_xp 2 3
     lib::rect m3 [expr {$x_lead(xp) - 0.2}] [expr {$y_xp - 0.15}] $x_plate(XCp) [expr {$y_xp + 0.15}]
+
+    # xp's dummy of C-'s az switches (XMtpdn 2u, XMtpdp 4u): two fingers a
+    # device in the tgate's rows, every column on xp, joined to the C+
+    # switch's a bar on Metal2; az and az_b from their lines on Metal3 rows
+    # across the lower row, between xn's a bar and the tap bar
+    lib::mos sg13_lv_nmos $x_dum 1.55 1 0.13 2 topc 0 botc 1
+    lib::mos sg13_lv_pmos $x_dum 3.7 2 0.13 2 topc 1 botc 0
+    for {set k -1} {$k <= 1} {incr k} {
+        set x [expr {$x_dum + $k * 0.51}]
+        lib::rect m1 [expr {$x - 0.13}] 1.12 [expr {$x + 0.13}] 4.63
+        lib::cut $x 1.55
+    }
+    lib::rect m2 [expr {$x_tap(Xtp) + 2.6}] 1.42 [expr {$x_dum + 0.66}] 1.68
+    lib::rect nwell [expr {$x_tap(Xtp) + 3.0}] 2.39 $x_dum_right 5.75
+    lib::rect nsd [expr {$x_dum - 0.6}] 5.21 [expr {$x_dum + 0.6}] 5.51
+    lib::rect nsc [expr {$x_dum - 0.53}] 5.28 [expr {$x_dum + 0.53}] 5.44
+    lib::rect psd [expr {$x_tap(Xtp) + 3.0}] 0.1 [expr {$x_dum + 0.9}] 0.4
+    lib::rect psc [expr {$x_tap(Xtp) + 3.07}] 0.17 [expr {$x_dum + 0.83}] 0.33
+    foreach {y y_run name} {0.83 2.2 az 4.92 2.95 az_b} {
+        lib::rect m1 [expr {$x_dum - 0.385}] [expr {$y - 0.08}] [expr {$x_dum_pick + 0.1}] [expr {$y + 0.08}]
+        lib::via1 $x_dum_pick $y
+        lib::square m2 $x_dum_pick $y 0.4
+        lib::rect m2 [expr {$x_dum_pick - 0.15}] [expr {min($y, $y_run)}] [expr {$x_dum_pick + 0.15}] [expr {max($y, $y_run)}]
+        lib::stack $x_dum_pick $y_run 2 3
+        lib::rect m3 [expr {$line($name) - 0.2}] [expr {$y_run - 0.15}] [expr {$x_dum_pick + 0.2}] [expr {$y_run + 0.15}]
+        lib::stack $line($name) $y_run 3 4
+    }
 
     # feedback switches: vss down to the preamplifier's rail, vdd, aze and
     # aze_b in on Metal3 from lines beside the preamplifier; the right-hand

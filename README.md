@@ -93,15 +93,18 @@ are recorded in `doc/crossings.md` and `doc/error-budget.md` (not rerun in this 
 
 The comparator slice is drawn in Magic Tcl (`layout/`, one block a file, the kit's device
 generators and the kit's KLayout PCells for the resistors; `make layout`), 84.2 x 21.64 um
-(1822 um2), one ladder pitch tall so that 15 slices stack tap to tap. From `signoff run
+(1822 um2), one ladder pitch tall so that 15 slices stack tap to tap. Each tap switch is
+two tgates, the second in a row flipped above the first (the rows share their n-well and
+vdd rail), and C+'s dummy of C-'s az switches sits beside C+'s switch; on the extraction
+(capacitance only) the bottom plates carry xp 17.6 and xn 21.4 fF. From `signoff run
 signoff/slice.toml`: zero DRC errors, LVS matched, and the planted layout fault (a missing
 via on a StrongARM output) caught by LVS. Its extraction's rows, overdrive_4mv and
-residual_offset, are pending. On the extraction (capacitance only) the overdrive row is
-met at tt and missed at ss_cold and ff_hot, and `az_op` reads gain 6.98, 6.98 and 5.43:
-the drawn wiring (19 fF on each preamp output, 7.1 fF on each gate) slows the preamp,
-whose gain at lat had 7% in hand at ff_hot. The converter's benches above therefore still
-simulate the schematic slice, with its estimated wire loads (Design failures, item 24;
-Design review, R27).
+residual_offset, are pending. On the extraction (capacitance only) of the drawing before
+the switches were doubled, the overdrive row was met at tt and missed at ss_cold and
+ff_hot, and `az_op` read gain 6.98, 6.98 and 5.43: the drawn wiring (19 fF on each preamp
+output, 7.1 fF on each gate) slows the preamp, whose gain at lat had 7% in hand at
+ff_hot. The converter's benches above therefore still simulate the schematic slice, with
+its estimated wire loads (Design failures, item 24; Design review, R27).
 
 ![slice layout](doc/slice_layout.png)
 

@@ -190,10 +190,13 @@ transistors, the model's offsets are zero there.
 ## Layout of the slice
 
 The comparator slice is drawn in Magic (layout/, one block a file), 84.2 x 21.64 um
-(1822 um2), one ladder pitch tall so that 15 slices stack tap to tap. It is clean in DRC
-and matched in LVS (`signoff run signoff/slice.toml`). On its extraction (capacitance
-only) the 4 mV overdrive row is met at tt and missed at ss_cold and ff_hot, so every
-figure of this sheet still comes from the schematic slice. The slice is being drawn again
+(1822 um2), one ladder pitch tall so that 15 slices stack tap to tap. Each tap switch is
+two tgates, the second in a row flipped above the first, and C+'s dummy of C-'s az
+switches sits beside C+'s switch; on the extraction (capacitance only) the bottom plates
+carry xp 17.6 and xn 21.4 fF. It is clean in DRC and matched in LVS (`signoff run
+signoff/slice.toml`). On the extraction of the drawing before the switches were doubled,
+the 4 mV overdrive row was met at tt and missed at ss_cold and ff_hot (not rerun since),
+so every figure of this sheet still comes from the schematic slice. The slice is being drawn again
 after the comparator's redesign.
 
 ![slice layout](slice_layout.png)

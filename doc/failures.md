@@ -340,3 +340,13 @@ Each design failure met, its cause and its fix (or its state where the fix is st
     5 mV aim needs alpha A at lat near 7 at ss_cold (now about 2.9) and the tap switches'
     restore within the compare phase: a second gain stage and tap switches with more gate
     drive, with the layout that follows them; not reached in this issue.
+32. **The doubled tap switches' first drawing took xn up on Metal4 between the az_b and cmp
+    lines.** With the second tgates in a row flipped above the first, xn crossed both rows
+    on a Metal4 riser from the lower row's Metal3 a bar to the upper row's, each Metal3 bar
+    0.37 um from an en row. Extraction (`signoff run signoff/slice.toml --only pex`, totals
+    of each net's capacitors): xn carried az 1.33, az_b 1.12 and cmp 1.79 fF, against xp's
+    0.37, 0.51 and 0.43 fF. Fix: the two C- switches' a bars joined on Metal2 in each row
+    and xn raised on Metal2 through C-'s cmp switches, in the cell column where xp rises
+    through C+'s, and its run to C- moved 0.85 um clear of the upper row's cmp bar: az
+    0.59, az_b 0.64 and cmp 1.08 fF; xn 21.4 fF in all, xp 17.6 fF (the drawing with one
+    tgate a switch: 15.7 and 13.1 fF).
