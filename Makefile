@@ -293,7 +293,8 @@ comma := ,
 rparen := )
 commas = $(subst $(space),$(comma),$(strip $(1)))
 
-# figures that each crossing bench must print
+# figures that each crossing bench must print (in its run.log, or in its post.log for a
+# bench with a post script: soa's devices_flagged comes from tcl/soa.tcl)
 CROSS_FIGURES_az_op           := gain tail_margin_mv alpha settle_mv latch_cm_v
 CROSS_FIGURES_az_loop         := pm_deg loop_gain_dc fc_mhz
 CROSS_FIGURES_overdrive       := wrong_decisions od_pos_mv od_neg_mv
@@ -321,7 +322,8 @@ crossings: netlists
 	    c=$$(basename $$(dirname $$log)); \
 	    awk -v b=$$b -v c=$$c -v figs="$$figures" -v file=$$log 'BEGIN {n = split(figs, f, " ")} $$2 == "=" {v[$$1] = $$3} \
 	      END {line = b " " c ":"; for (i = 1; i <= n; i++) {if (!(f[i] in v)) {print line " " f[i] " not printed, see " file ": FAIL"; exit 1} \
-	        line = line (i > 1 ? "," : "") " " f[i] " = " v[f[i]]}; print line}' $$log || status=1; \
+	        line = line (i > 1 ? "," : "") " " f[i] " = " v[f[i]]}; print line}' \
+	      $$log $$(ls $$(dirname $$log)/post.log 2>/dev/null) || status=1; \
 	  done; \
 	done; exit $$status
 

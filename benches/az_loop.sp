@@ -123,8 +123,8 @@ Cwinp lp_p vss 7.3f
 Cwinn lp_n vss 7.3f
 Cwop outp vss 19f
 Cwon outn vss 19f
-Cwxp xp vss 15.3f
-Cwxn xn vss 15.3f
+Cwxp xp vss 21.4f
+Cwxn xn vss 21.4f
 .control
 set num_threads=1
 tran 10p $&tstopb

@@ -9,6 +9,10 @@
 * seeds at ss_cold with no operating point, 5 and 6, every node NaN): 1 nA at 1 V, which
 * moves a 100 fF plate by 10 uV in 1 ns
 .options rshunt=1e9
+* gmin 1e-11 S (default 1e-12) across each junction: with the tap switches doubled,
+* seeds 4, 23 and 25 at ss_cold again had no operating point (gmin and source stepping
+* failed); 1e-11 S is a hundredth of the shunt above, and all three converge
+.options gmin=1e-11
 .csparam vhalf = {vdd/2}
 .csparam vlow = {0.1*vdd}
 .csparam vddc = {vdd}

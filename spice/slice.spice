@@ -67,14 +67,15 @@ Xpa inp inn outp outn ib ibl vdd vss preamp
 Xsa outn outp lat sa_p sa_n vdd vss strongarm
 Xsr sa_n sa_p q qb vdd vss srlatch
 * estimated wire loads (schematic only; removed when the slice is extracted), set to the
-* second floorplan's extracted totals (R37: outputs 19 fF, gates 7.1 and 7.3 fF, xp 11.0
-* and xn 15.3 fF) and made equal on each pair, the larger of the two, as the mirrored
-* floorplan of the next drawing plans them
+* second floorplan's extracted totals (R37: outputs 19 fF, gates 7.1 and 7.3 fF) and, for
+* the plates, to the drawing with the tap switches doubled (xp 17.6, xn 21.4 fF), each
+* made equal on its pair, the larger of the two, as the mirrored floorplan of the next
+* drawing plans them
 Cwinp inp vss 7.3f
 Cwinn inn vss 7.3f
 Cwop outp vss 19f
 Cwon outn vss 19f
-Cwxp xp vss 15.3f
-Cwxn xn vss 15.3f
+Cwxp xp vss 21.4f
+Cwxn xn vss 21.4f
 Cwq q vss 10f
 .ends slice
