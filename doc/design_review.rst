@@ -300,7 +300,8 @@ Drawn slice and corner results (R30 to R38)
 -------------------------------------------
 
 Held on the drawn slice's second floorplan, a clean-clone CI run and the kit's SOA
-check. States as of the comparator's redesign (work in progress in this round).
+check. States after the comparator's redesign (this round's runs at 33f4ae8 and
+a955683, named in each state; schematic unless marked).
 
 .. list-table::
    :header-rows: 1
@@ -332,9 +333,9 @@ check. States as of the comparator's redesign (work in progress in this round).
      - alpha of 0.75 or more with the drawn wiring: the preamp's input capacitance
        and its Miller term.
      - ``az_op`` alpha at three corners
-     - open: 0.54, 0.40, 0.53 at tt, ss_cold, ff_hot with the wire estimates of R37
-       (CI at ae4487f); a larger C+, and neutralising devices, were tried (Design
-       failures, item 28)
+     - open: 0.542, 0.458, 0.530 at tt, ss_cold, ff_hot with the wire estimates of R37
+       (``az_op`` at 33f4ae8; 0.404 at ss_cold before the tap switches were doubled); a
+       larger C+, and neutralising devices, were tried (Design failures, item 28)
    * - R32
      - The StrongARM's threshold sigma 4.5 to 6.9 mV at its input, over alpha A of 3
        to 3.6, is most of the residual offset at ss_cold and ff_hot.
@@ -342,8 +343,11 @@ check. States as of the comparator's redesign (work in progress in this round).
      - alpha A at the start of lat of 7 or more, StrongARM sigma <= 5 mV, memory
        under 2 mV.
      - ``make latch-offset``, ``offset`` (30 seeds a corner)
-     - open: residual 4.00 mV (tt), 6.53 mV (ff_hot), 8.52 mV on 15 seeds (ss_cold),
-       ``make offset`` at f32def5 and 97c2022; alpha A at lat about 3 to 4
+     - open: residual 4.49, 5.78, 6.06 mV at tt, ss_cold, ff_hot, all 90 seeds valid
+       (``make offset`` at 33f4ae8 and a955683): the row's 8 mV met on the schematic,
+       the 5 mV aim missed at ss_cold and ff_hot after three attempts (Design failures,
+       item 31); alpha A at lat 4.36, 3.26, 3.64; StrongARM sigma 5.22, 5.06, 7.52 mV,
+       memory up to 6.75 mV (``make latch-offset`` at 33f4ae8)
    * - R33
      - The preamp still settles at lat; gain at lat falls with the drawn load
        (5.43 on the second floorplan's extraction at ff_hot) and at 1.14 V.
@@ -351,9 +355,9 @@ check. States as of the comparator's redesign (work in progress in this round).
      - gain of 7 or more at lat at every corner and at ff_hot with 1.14 V, settled
        within 1 mV, with the drawn load; phases from clock edges (R38).
      - ``az_op`` gain and settle_mv; row preamp_gain_low_supply
-     - rows met, aim open: with the estimates of R37, the preamp's smaller bleeds and
-       the new clkgen, gain 8.14, 7.15, 6.94 (tt, ss_cold, ff_hot) and 6.44 at ff_hot
-       with 1.14 V (CI at ae4487f); settled to -0.20, -2.39, -0.06 mV (aim 1 mV)
+     - rows met, aim open: gain 8.04, 7.13, 6.86 (tt, ss_cold, ff_hot) and 6.36 at
+       ff_hot with 1.14 V; settled to -0.11, -1.36, +0.12 mV against the 1 mV aim
+       (``az_op`` at 33f4ae8)
    * - R34
      - Taps and C+'s plate carry the last conversion at the sampling instant
        (4.5 to 5.8 mV at tap 8; plate 3.8 to 6.5 mV).
@@ -361,40 +365,51 @@ check. States as of the comparator's redesign (work in progress in this round).
      - every tap and C+'s plate within 1 mV of their final values after a
        full-scale step.
      - ``make kickback`` at taps 1, 8, 15, three corners
-     - open: on the +/-4 mV steps after a full-scale cycle VIN itself sits 3.6 to
-       10.4 mV from the tap at the sampling instant (``overdrive``, od_pos_mv and
-       od_neg_mv at e4d1bc6)
+     - open: tap 8 9.45, 11.38, 7.99 mV from its DC value at the sampling instant,
+       C+'s plate 1.63, 5.17, 1.34 mV, VIN 1.42, 3.38, 0.71 mV (``make kickback`` at
+       33f4ae8; the doubled tap switches added 2 to 3 mV at the tap); tap 8 7.87, 7.44,
+       7.64 mV with VIN alternating full scale (``make ladder-settling``). With the
+       full-scale conversion on the same side as the step, a scratch copy of
+       ``overdrive`` decides both +/-4 mV steps at tap 8 wrong at every corner, and
+       did before the switches were doubled (Design failures, item 34); halving the
+       taps' decoupling only took tap 8 from 11.38 to 7.92 mV at ss_cold
    * - R35
      - overdrive_ends: tap 1 wrong after VREFP at tt and ss_cold, tap 15 late at
        ss_cold.
      - project row
      - met by the redesign.
      - row overdrive_ends
-     - met on the schematic: 0 wrong at taps 1 and 15 at tt, ss_cold and ff_hot (CI at
-       ae4487f)
+     - open at ss_cold: 0 wrong at taps 1 and 15 at tt and ff_hot, one wrong at each
+       at ss_cold since the tap switches were doubled (``signoff sim overdrive`` at
+       33f4ae8; met at ae4487f): the ends' no-mismatch thresholds are -4.30 and
+       +4.00 mV there (``make crossings`` at a955683), the switches balanced at
+       mid-rail; in signoff/pending, one attempt (Design failures, item 34)
    * - R36
      - Sampling instant spread 32.7 ps between slices at ss_cold (budget 10 ps).
      - stretch row
      - within budget, or each slice's delay given to the model.
      - ``make skew``; the model near fs/2
-     - open
+     - open: 61.4 ps between slices and 94.6 ps over VIN at ss_cold (``make skew`` at
+       33f4ae8; 32.7 ps between slices with the bootstrapped switch, 44.9 ps at
+       2141653): the fixed-gate switch's Ron rises with VIN. Not yet given to the model
    * - R37
      - The schematic's wire estimates (2 to 4 fF) were a third of the drawing's.
      - binding rows on the extraction
      - estimates set to the second floorplan's extracted totals, mirrored (outputs
-       19 fF, gates 7.3 fF, xp and xn 15.3 fF), in spice/slice.spice and in az_loop's
-       copy of the front end.
+       19 fF, gates 7.3 fF), and the plates to the drawing with the tap switches
+       doubled (xp 17.6, xn 21.4 fF: 21.4 fF each), in spice/slice.spice and in
+       az_loop's copy of the front end.
      - every slice bench on the schematic
-     - done in spice/slice.spice at 8c072f3; the rows that it moves are listed under
-       R31 to R33
+     - done in spice/slice.spice at 8c072f3, the plates at 33f4ae8; the rows that it
+       moves are listed under R31 to R33
    * - R38
      - clkgen's cmp-to-lat delay is 596 ps at ff_hot and 1044 ps at ss_cold.
      - binding rows (gain, lat)
      - phases from clock edges or delays within 20 % over the corners, lat >= 500 ps
        at ss_cold.
      - ``clkgen_timing`` at three corners
-     - done on the schematic: lat timed from two mirrored ramps; cmp to lat 1045, 1066,
-       1027 ps (within 4 %), lat 683, 572, 772 ps (signoff sim at d71cd99)
+     - done on the schematic: lat timed from two mirrored ramps; cmp to lat 997, 1004,
+       991 ps (within 2 %), lat 683, 570, 772 ps (``make clkgen-timing`` at 33f4ae8)
 
 Plan of the comparator's redesign (F1 to F5)
 --------------------------------------------
@@ -417,7 +432,8 @@ Plan of the comparator's redesign (F1 to F5)
      - Gain >= 7 at ff 1.14 V cannot come from current alone (tail margin) nor from a
        longer cmp out of today's delay chains (lat 77 ps at ss_cold).
      - phases from clock edges (R38); a second resistively loaded stage allowed.
-     - R38 done; gain 6.44 at ff 1.14 V against the aim of 7: open, with R33
+     - R38 done; gain 6.36 at ff 1.14 V against the aim of 7 (``az_op`` at 33f4ae8):
+       open, with R33
    * - F3
      - The kit flags thick-oxide Vdb and Vsb above 1.6 V; a capped boost costs Ron; a
        thick-oxide switch needs 11 times the width.

@@ -34,8 +34,8 @@ and still open at ss_cold and ff_hot (see the table below and `signoff/pending`)
 Slice (spice/slice.spice): C+ and C- (cap_cmim, ~100 fF), the VIN switch (an NMOS on the
 bootstrap's fixed 1.4 V gate and a PMOS on az_b for the upper half of the range, every
 device within the kit's 1.6 V rating) with NMOS and PMOS dummies on C-'s bottom plate,
-tap switches, PMOS feedback
-switches with gate-side dummies, `preamp` (NMOS pair, rppd loads, PMOS bleeds, and
+tap switches of two tgates each (C+'s in cmp, C-'s in az and in cmp) with a dummy of
+C-'s az switches on C+'s bottom plate, PMOS feedback switches with gate-side dummies, `preamp` (NMOS pair, rppd loads, PMOS bleeds, and
 common-mode feedback through the tail that settles auto-zero after a full-scale cycle),
 `strongarm`, `srlatch` and its ladder segment. Leaf cells are xschem schematics in
 `xschem/`; `slice` and `flash4` are hand-written SPICE in `spice/`; the encoder is in `rtl/`.
@@ -79,15 +79,16 @@ bcs passives).
 In the met column, met is within the limit; missed is outside an aim that
 `signoff/pending` does not list; pending is outside the limit, or not yet judged, and
 listed in `signoff/pending` with its reason: the residual offset under
-slice:spec:residual_offset, the preamp's settling and the no-mismatch residual under
-r16_aims, and the overdrive row on the extracted slice under slice:spec:overdrive_4mv (on
-the schematic it is met). Where the corners differ, the words are for tt / ss_cold /
+slice:spec:residual_offset, the ends' overdrive at ss_cold under
+flash:spec:overdrive_ends, and the preamp's settling, the kickback and the no-mismatch
+residual under r16_aims. Where the corners differ, the words are for tt / ss_cold /
 ff_hot. A row with no limit has no word.
 
 Rows kept from the crossings (`make crossings`, schematic): preamp_gain_low_supply, the
-gain at ff_hot with 1.14 V, and overdrive_ends, the slice at taps 1 and 15; both are met
-since this round's VIN switch pair and clkgen. The crossings and the error budget's benches
-are recorded in `doc/crossings.md` and `doc/error-budget.md` (not rerun in this round).
+gain at ff_hot with 1.14 V, met; and overdrive_ends, the slice at taps 1 and 15, met at tt
+and ff_hot and missed at ss_cold since the tap switches were doubled (Design failures,
+item 34). The crossings and the error budget's benches ran again on the circuit of
+33f4ae8 and are recorded in `doc/crossings.md` and `doc/error-budget.md`.
 
 ## Layout
 
@@ -98,21 +99,24 @@ two tgates, the second in a row flipped above the first (the rows share their n-
 vdd rail), and C+'s dummy of C-'s az switches sits beside C+'s switch; on the extraction
 (capacitance only) the bottom plates carry xp 17.6 and xn 21.4 fF. From `signoff run
 signoff/slice.toml`: zero DRC errors, LVS matched, and the planted layout fault (a missing
-via on a StrongARM output) caught by LVS. Its extraction's rows, overdrive_4mv and
-residual_offset, are pending. On the extraction (capacitance only) of the drawing before
-the switches were doubled, the overdrive row was met at tt and missed at ss_cold and
-ff_hot, and `az_op` read gain 6.98, 6.98 and 5.43: the drawn wiring (19 fF on each preamp
-output, 7.1 fF on each gate) slows the preamp, whose gain at lat had 7% in hand at
-ff_hot. The converter's benches above therefore still simulate the schematic slice, with
-its estimated wire loads (Design failures, item 24; Design review, R27).
+via on a StrongARM output) caught by LVS. On its extraction (capacitance only) the
+overdrive row, overdrive_4mv, is met at tt, ss_cold and ff_hot (0 wrong decisions, latch
+slack 459, 241 and 551 ps; `signoff run signoff/slice.toml` at a955683). The extracted
+residual offset has no bench yet: the slice is drawn again, with the converter on its
+extraction, in the next issue. The converter's benches above therefore still simulate
+the schematic slice, with its wire estimates set to the drawing's extracted totals
+(Design failures, item 24; Design review, R27 and R37).
 
 ![slice layout](doc/slice_layout.png)
 
-Every open row, with its reason, is in `signoff/pending`. The residual offset is open at
-ss_cold and ff_hot: at lat the preamplifier has only about three times the input
-(alpha is about 0.5 and the preamp is still settling), so the latch's own offset and the
-uneven restoring of C+ and C- by the mid-rail tap switches at ss_cold spread the
-threshold (Design failures, item 22; Design review, R4 and R16).
+Every open row, with its reason, is in `signoff/pending`. The residual offset on the
+schematic is 4.49, 5.78 and 6.06 mV at tt, ss_cold and ff_hot (`make offset` at 33f4ae8
+and a955683): within the row's 8 mV, over this round's 5 mV aim at ss_cold and ff_hot.
+At lat the preamplifier passes only 3.3 to 4.4 times the input to the latch (alpha 0.46
+to 0.54), so the latch's own offset sets most of what is left (Design failures, item 31;
+Design review, R31 and R32). The taps carry 8 to 11 mV of the last conversion at the
+sampling instant (R34): the overdrive bench's order hides it, the other order does not
+(Design failures, item 34).
 
 Budget benches outside CI (`make budget`, `make budget-dev`, `make offset-open`, `make
 kickback`) and the crossings (`make crossings`) run through `signoff sim`; their figures
@@ -194,7 +198,7 @@ packages when it is missing).
 `DIR/spec/BENCH/CORNER/`: `run.sp` (the deck as run: the corner's model libraries and
 parameters, then the deck with its includes written in), `cells.spice` (the netlists it
 includes), `run.log` (ngspice's output, with every figure the deck prints), `run.log.cmd`
-(the command line), `post.log` for a bench with a post script (none here), and the raw
+(the command line), `post.log` for a bench with a post script (`soa`, whose tcl/soa.tcl reads the log), and the raw
 file if the deck writes one (the staircase writes `staircase.raw`). A mismatch sample runs
 in `CORNER_sample_N`, a point of a row's sweep in `CORNER_tap_1` or `CORNER_vdd_1.14`; a
 command bench (model, agree, logic, flow) writes `command.log` and its own files instead

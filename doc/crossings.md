@@ -35,7 +35,8 @@ process or passives.
 | preamp at its auto-zero point | `az_op` | gain (preamp_gain), tail_margin_mv (tail_saturation), alpha, settle_mv, latch_cm_v |
 | auto-zero loop | `az_loop` | pm_deg (az_phase_margin), loop gain, crossover |
 | clock generator | `clkgen_timing` | aze lead over az (R11), non-overlap gap, cmp to lat, lat width |
-| bootstrap | `bootstrap_level` | VIN switch Vgs at the sampling instant, its gate-to-bulk voltage (R26) |
+| bootstrap | `bootstrap_level` | VIN switch Vgs at the sampling instant, its largest terminal-pair voltage (R26, R30) |
+| safe operating area | `soa` with tcl/soa.tcl | devices the kit's check flags after the operating point (soa_devices), the bootstrap's gate |
 | ladder in the converter | `ladder_settling` (flash4) | tap 8 error at the sampling instant, VIN full scale every conversion |
 | slice | `overdrive`, `offset` at taps 1, 8 and 15 | wrong_decisions (overdrive_4mv), residual_mv without mismatch |
 | preamp, small signal | `noise` (not in `make crossings`; one `signoff sim` of the same configuration) | open-loop gain at the auto-zero level, load rppd, noise estimate |
@@ -59,157 +60,120 @@ CI decks themselves, so that one deck serves every tap.
 
 ## Runs and circuit
 
-One `make crossings`, started at 05:28 UTC on 23 December 2026 on e39a18b with the
-working tree of that hour: 47 min on three ngspice processes, 138 CPU minutes (`time
-make crossings`: real 47m11s, user 138m24s). The make target printed every figure it
-needs and exited 0. Both of its `signoff sim` runs copied the same slice netlist
-(build/crossings/blocks and build/crossings/slice, netlists/slice.schematic.spice): the
-working tree's spice/slice.spice of that hour, which the layout work had changed from
-the committed slice (unchanged from 281b166 to e3c88be) by deleting the slice's
-estimated wire loads (Cwinp, Cwinn 2 fF, Cwop, Cwon 3 fF, Cwxp, Cwxn 4 fF, Cwq 10 fF).
-By 06:09 the file was back as committed. So the figures below are of the schematic slice
-without those seven capacitors. A first run of the same benches at tap 8 on the
-committed slice, with the capacitors (05:06 to 05:28, stopped before its tap 1 and 15
-part), is compared in "The same benches on the committed slice" below.
+One `make crossings CROSS_JOBS=3`, 00:53 to 01:42 UTC on 24 December 2026, on commit
+a955683 (the slice with its tap switches doubled, C+'s dummy of C-'s az switches and
+21.4 fF plate estimates; clean tree): 48 min 26 s beside the error budget's runs, 130.6
+CPU minutes (`time`, user). Both of its `signoff sim` runs copied the committed netlists.
+The target printed every figure it needs but one and exited with an error: az_op at
+ss_cold_bcs printed no tail_margin_mv (below). `noise` ran once more at the seven
+crossings (`signoff sim signoff/crossings/crossings.toml noise`, 01:33, same commit).
+The record before this one (05:28 UTC on 23 December, e39a18b, one tgate a tap switch
+and the bootstrapped VIN switch) is in the project's history.
 
 ## Blocks at the crossings
 
-`make crossings`, build/crossings/blocks. The slice's benches at tap 8; `noise` gain is
-the preamp's open-loop gain at 1 MHz from its auto-zero level, loaded by the StrongARM.
+`make crossings`, build/crossings/blocks. The slice's benches at tap 8; alpha A is
+az_op's gain from VIN to the latch at the start of lat; noise gain is the preamp's
+open-loop gain at 1 MHz from its auto-zero level, loaded by the StrongARM; SOA flagged is
+the kit's check after the operating point (row soa_devices, max 0); gate stress is the
+VIN switch's largest terminal-pair voltage (R30: 1.6 V).
 
-| corner | gain (row >= 6, aim 6.5) | noise gain | tail margin mV (row >= 0) | alpha | settle mV | PM deg (row >= 60) | aze lead ps (> 0) | gap ps (>= 80) | cmp to lat ps | lat ps | VIN switch Vgs mV | gate to bulk mV | tap 8 error mV (R5: 2) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_hot_bcs | **5.58** | 7.16 | 81 | 0.571 | -3.64 | 96.5 | 145 | 301 | 679 | 973 | 1017 to 1042 | 1869 | 3.35 |
-| ff_hot_low | **5.98** | 7.19 | 155 | 0.553 | -2.60 | 95.8 | 108 | 207 | 606 | 1195 | 1014 to 1040 | 1867 | 4.83 |
-| ff_cold | 9.49 | 10.19 | 199 | 0.497 | -1.18 | 92.6 | 96 | 162 | 621 | 1234 | 1125 to 1151 | 1979 | 5.82 |
-| sf_low | 7.92 | 9.04 | 107 | 0.549 | -1.71 | 97.0 | 126 | 235 | 787 | 985 | 1028 to 1051 | 1881 | 4.61 |
-| fs_low | 7.90 | 8.93 | 149 | 0.547 | -1.41 | 93.7 | 130 | 251 | 800 | 937 | 1026 to 1049 | 1879 | 2.30 |
-| ff_hot_wcs | 7.66 | 8.08 | 163 | 0.552 | -0.97 | 96.6 | 108 | 176 | 814 | 1059 | 1146 to 1168 | 1999 | 4.68 |
-| ss_cold_bcs | 7.90 | 10.00 | 98 | 0.437 | -4.62 | 84.7 | 141 | 285 | 779 | 893 | 1017 to 1042 | 1871 | 2.29 |
+| corner | gain | noise gain | tail margin mV | alpha | alpha A | settle mV | PM deg | aze lead ps | gap ps | cmp to lat ps | lat ps | VIN switch Vgs mV | gate stress mV | SOA flagged | tap 8 error mV |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_hot_bcs | 5.74 | 6.95 | 79 | 0.558 | 3.20 | -0.41 | 87.4 | 168 | 376 | 905 | 614 | 497 to 980 | 1348 | 0 | 5.46 |
+| ff_hot_low | 6.36 | 6.98 | 154 | 0.540 | 3.44 | 0.08 | 87.7 | 123 | 254 | 973 | 736 | 489 to 973 | 1342 | 0 | 7.16 |
+| ff_cold | 9.67 | 9.87 | 198 | 0.483 | 4.67 | 0.07 | 84.0 | 107 | 199 | 1050 | 731 | 596 to 1079 | 1451 | 0 | 8.83 |
+| sf_low | 7.73 | 8.74 | 105 | 0.550 | 4.26 | -0.22 | 86.7 | 143 | 288 | 1012 | 653 | 508 to 992 | 1361 | 0 | 7.98 |
+| fs_low | 7.44 | 8.65 | 148 | 0.549 | 4.08 | 0.14 | 83.8 | 145 | 318 | 943 | 670 | 507 to 991 | 1359 | 0 | 5.68 |
+| ff_hot_wcs | 7.29 | 7.87 | 163 | 0.562 | 4.09 | 0.13 | 88.2 | 122 | 214 | 1022 | 772 | 618 to 1103 | 1471 | 0 | 9.12 |
+| ss_cold_bcs | 6.93 | 9.64 | n/a | 0.437 | 3.03 | -1.07 | 79.4 | 162 | 357 | 993 | 551 | 498 to 982 | 1351 | 0 | 4.88 |
 
-Met everywhere: tail_saturation (81 mV at least), az_phase_margin (84.7 deg at least), a
-positive aze lead (96 ps at least, at ff_cold), gaps of 80 ps or more (162 ps at least).
-Missed: preamp_gain at ss_hot_bcs and ff_hot_low; the 1 mV settling aim and R5's 2 mV at
-tap 8 at every crossing, as at the locked corners. The VIN switch's gate-to-bulk voltage
-reaches 2.0 V at ff_hot_wcs (R26).
+Met everywhere: az_phase_margin (79.4 deg at least), soa_devices (0 devices; the gate at
+most 1.471 V at ff_hot_wcs), tail_saturation where measured (79 mV at least), a positive
+aze lead (107 ps at least, at ff_cold), gaps of 80 ps or more (199 ps at least), lat
+551 ps or more (ss_cold_bcs). Missed: preamp_gain at ss_hot_bcs (5.74, row 6); the 2 mV
+of R5 for tap 8 with VIN stepping full scale every conversion, at every crossing (4.88
+to 9.12 mV). Not measured: the tail margin at ss_cold_bcs, where the knee's DC sweep of
+the whole fixture found no operating point ("trouble with node vrefp"); a scratch copy
+of the run with gmin 1e-10 found none either. The settling aim of 1 mV is met at every
+crossing but ss_cold_bcs (-1.07 mV). Noise at VIN (`noise`): 0.49 to 0.67 mV, within the
+budget's 0.7 mV (0.663 at ss_hot_bcs, 0.673 at ff_hot_low).
 
 ## Slice at taps 1, 8 and 15
 
 `make crossings`, build/crossings/slice. Overdrive: wrong decisions out of two (row
-overdrive_4mv: 0), the worse decision time and slack, and the overdrive that VIN's node
-carries at the sampling instant against the tap. Offset: the threshold without mismatch
-(R16 aim: within 1 mV); the row residual_offset needs 30 mismatch samples, which were
-not run here.
+overdrive_4mv at tap 8, overdrive_ends at taps 1 and 15: 0), the worse decision time
+and slack, and the overdrive that VIN's node and C+'s bottom plate carry at the sampling
+instant against the tap. Offset: the threshold without mismatch (R16 aim: within 1 mV);
+the row residual_offset needs 30 mismatch samples, which were not run here.
 
-| corner | tap | wrong | t_dec ps | slack ps | VIN - tap, +4 / -4 mV case | residual mV | bracket mV | late |
-|---|---|---|---|---|---|---|---|---|
-| ss_hot_bcs | 1 | **1** | - | - | 4.33 / -2.55 | -3.14 | 0.123 | 0 |
-| ss_hot_bcs | 8 | 0 | 425 | 586 | 4.64 / -6.37 | -3.17 | 0.096 | 0 |
-| ss_hot_bcs | 15 | **1** | - | - | 4.08 / -3.10 | -1.10 | 0.064 | 0 |
-| ff_hot_low | 1 | 0 | 317 | 872 | 3.93 / -4.06 | -2.02 | 0.108 | 0 |
-| ff_hot_low | 8 | 0 | 247 | 952 | 5.08 / -7.43 | -2.05 | 0.076 | 0 |
-| ff_hot_low | 15 | 0 | 271 | 924 | 5.16 / -2.95 | -1.30 | 0.065 | 0 |
-| ff_cold | 1 | 0 | 181 | 1069 | 3.59 / -5.25 | -0.86 | 0.069 | 0 |
-| ff_cold | 8 | 0 | 168 | 1078 | 5.19 / -8.62 | -0.93 | 0.063 | 0 |
-| ff_cold | 15 | 0 | 190 | 1059 | 5.94 / -2.97 | -1.02 | 0.065 | 0 |
-| sf_low | 1 | **1** | - | - | 4.82 / -2.69 | -2.36 | 0.131 | 0 |
-| sf_low | 8 | 0 | 282 | 737 | 6.06 / -7.10 | -2.08 | 0.079 | 0 |
-| sf_low | 15 | 0 | 354 | 563 | 4.87 / -2.94 | -0.35 | 0.065 | 0 |
-| fs_low | 1 | **1** | - | - | 4.16 / -3.35 | -2.07 | 0.127 | 0 |
-| fs_low | 8 | 0 | 273 | 706 | 5.43 / -7.69 | -1.33 | 0.074 | 0 |
-| fs_low | 15 | 0 | 291 | 613 | 4.31 / -3.57 | 0.03 | 0.066 | 0 |
-| ff_hot_wcs | 1 | **1** | - | - | 4.83 / -2.89 | -1.63 | 0.128 | 0 |
-| ff_hot_wcs | 8 | 0 | 203 | 847 | 6.45 / -7.59 | -0.43 | 0.077 | 0 |
-| ff_hot_wcs | 15 | 0 | 228 | 768 | 4.66 / -3.37 | 0.19 | 0.065 | 0 |
-| ss_cold_bcs | 1 | **1** | - | - | 3.89 / -3.61 | -2.14 | 0.123 | 0 |
-| ss_cold_bcs | 8 | 0 | 324 | 641 | 4.71 / -7.29 | -1.67 | 0.094 | 0 |
-| ss_cold_bcs | 15 | 0 | 367 | 523 | 4.58 / -3.25 | -0.10 | 0.065 | 0 |
-| tt | 1 | 0 | 363 | 670 | 4.46 / -3.51 | -1.78 | 0.111 | 0 |
-| tt | 8 | 0 | 242 | 802 | 5.99 / -7.81 | -1.17 | 0.071 | 0 |
-| tt | 15 | 0 | 261 | 765 | 5.10 / -3.14 | -0.33 | 0.065 | 0 |
-| ss_cold | 1 | **1** | - | - | 5.01 / -1.00 | -2.97 | 0.115 | 0 |
-| ss_cold | 8 | 0 | 325 | 407 | 5.87 / -5.70 | 0.27 | 0.112 | 0 |
-| ss_cold | 15 | **1** | - | - | 3.20 / -3.67 | 0.61 | 0.065 | 1 |
-| ff_hot | 1 | 0 | 228 | 1012 | 3.91 / -4.47 | -1.35 | 0.086 | 0 |
-| ff_hot | 8 | 0 | 203 | 1036 | 5.16 / -7.78 | -1.41 | 0.073 | 0 |
-| ff_hot | 15 | 0 | 233 | 1006 | 5.64 / -2.80 | -1.57 | 0.063 | 0 |
+| corner | tap | wrong | t_dec ps | slack ps | VIN - tap, +4 / -4 mV case | plate - tap, +4 / -4 mV case | residual mV | bracket mV | late |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_hot_bcs | 1 | 0 | 600 | 81 | 5.13 / -3.63 | 5.77 / -2.05 | -3.44 | 0.108 | 0 |
+| ss_hot_bcs | 8 | 0 | 406 | 293 | 9.02 / -9.96 | 8.75 / -8.43 | -0.65 | 0.064 | 1 |
+| ss_hot_bcs | 15 | **1** | - | - | 3.80 / -4.93 | 2.68 / -4.73 | 3.41 | 0.063 | 3 |
+| ff_hot_low | 1 | 0 | 295 | 472 | 4.21 / -5.48 | 4.80 / -4.50 | -0.83 | 0.071 | 0 |
+| ff_hot_low | 8 | 0 | 267 | 499 | 8.89 / -10.99 | 9.27 / -10.20 | -0.45 | 0.066 | 0 |
+| ff_hot_low | 15 | 0 | 287 | 470 | 5.44 / -4.40 | 5.58 / -3.93 | 1.74 | 0.061 | 0 |
+| ff_cold | 1 | 0 | 204 | 561 | 3.78 / -6.58 | 4.25 / -6.05 | -0.11 | 0.062 | 0 |
+| ff_cold | 8 | 0 | 190 | 578 | 8.43 / -12.28 | 8.89 / -11.71 | 0.63 | 0.064 | 0 |
+| ff_cold | 15 | 0 | 206 | 565 | 5.98 / -4.48 | 6.33 / -4.01 | 1.11 | 0.066 | 0 |
+| sf_low | 1 | 0 | 357 | 361 | 5.42 / -4.43 | 6.13 / -3.11 | -2.33 | 0.084 | 0 |
+| sf_low | 8 | 0 | 303 | 425 | 11.16 / -11.76 | 11.41 / -10.48 | -0.77 | 0.075 | 0 |
+| sf_low | 15 | 0 | 322 | 363 | 5.16 / -4.91 | 4.97 / -4.41 | 2.12 | 0.063 | 0 |
+| fs_low | 1 | 0 | 346 | 390 | 4.95 / -4.76 | 5.36 / -3.76 | -1.42 | 0.084 | 0 |
+| fs_low | 8 | 0 | 290 | 454 | 10.27 / -12.48 | 10.13 / -11.56 | -0.27 | 0.085 | 0 |
+| fs_low | 15 | 0 | 309 | 372 | 4.40 / -5.46 | 3.57 / -5.32 | 2.57 | 0.068 | 0 |
+| ff_hot_wcs | 1 | 0 | 255 | 536 | 5.40 / -4.82 | 5.97 / -3.73 | -1.20 | 0.082 | 0 |
+| ff_hot_wcs | 8 | 0 | 220 | 575 | 11.76 / -13.58 | 12.04 / -12.77 | 0.20 | 0.096 | 0 |
+| ff_hot_wcs | 15 | 0 | 235 | 533 | 5.24 / -5.47 | 5.20 / -5.04 | 2.25 | 0.067 | 0 |
+| ss_cold_bcs | 1 | 0 | 437 | 215 | 4.80 / -4.48 | 5.34 / -3.32 | -1.97 | 0.163 | 1 |
+| ss_cold_bcs | 8 | 0 | 358 | 303 | 9.14 / -10.24 | 8.35 / -8.32 | 0.47 | 0.113 | 0 |
+| ss_cold_bcs | 15 | 0 | 430 | 127 | 3.91 / -5.03 | 2.62 / -4.96 | 2.67 | 0.066 | 3 |
+| tt | 1 | 0 | 301 | 439 | 4.92 / -5.21 | 5.42 / -4.29 | -1.19 | 0.076 | 0 |
+| tt | 8 | 0 | 263 | 481 | 10.53 / -12.70 | 10.73 / -11.82 | -0.34 | 0.076 | 0 |
+| tt | 15 | 0 | 283 | 430 | 5.07 / -5.20 | 4.78 / -4.84 | 2.08 | 0.067 | 0 |
+| ss_cold | 1 | **1** | - | - | 6.48 / -2.22 | 7.08 / -0.48 | -4.30 | 0.126 | 1 |
+| ss_cold | 8 | 0 | 361 | 319 | 12.14 / -10.73 | 10.74 / -8.15 | 0.95 | 0.092 | 2 |
+| ss_cold | 15 | **1** | - | - | 2.31 / -6.21 | -0.47 / -6.30 | 4.00 | 0.060 | 3 |
+| ff_hot | 1 | 0 | 245 | 545 | 4.04 / -5.88 | 4.62 / -5.06 | -0.37 | 0.065 | 0 |
+| ff_hot | 8 | 0 | 225 | 563 | 8.50 / -11.51 | 8.97 / -10.80 | -0.36 | 0.066 | 0 |
+| ff_hot | 15 | 0 | 244 | 544 | 5.66 / -4.37 | 5.95 / -3.85 | 1.57 | 0.066 | 0 |
 
-Every offset run resolved all its decisions (unresolved 0); at ss_cold tap 15 one
-decision set before lat fell resolved only after it (late 1).
+Late counts decisions set by the end of lat that resolved after it; one offset run,
+ss_cold_bcs at tap 1, had one decision still unset when lat fell (unresolved 1).
 
 ## Cases that fail or miss a row
 
-None was mended. Reach by `at` means a [[spec]] row on a locked corner of
-signoff/flash.toml with `at` reaches the case; the tap is a parameter of
-`overdrive`, so `at = {tap = ...}` on the locked corners may reach taps 1 and 15
-there (not tried).
+None was mended in this run.
 
-1. preamp_gain (min 6) at ss_hot_bcs: 5.58 (5.35 on the committed slice). The preamp's
-   open-loop gain at its auto-zero level is 7.16 there (`noise` .ac, and az_loop's DC
-   loop gain 7.16), against 9.11 at tt: the bcs rppd load is 18.7 kOhm against 20.5 kOhm
-   typical. az_op's transient gain, read at the start of lat, is 78 % of that (tt: 8.13
-   in CI at 7ec5e04, 89 %): the preamp is still settling there, with settle_mv -3.64 mV
-   and 679 ps from cmp to lat (770 ps at tt). Not reachable by `at`: ss with bcs
+1. preamp_gain (min 6) at ss_hot_bcs: 5.74 (5.58 in the record before). The preamp's
+   open-loop gain there is 6.95 (`noise` .ac), its bcs rppd load lowest; az_op's gain at
+   the start of lat is 83 % of it, 905 ps after cmp. Not reachable by `at`: ss with bcs
    passives is no locked corner, so it is a case for signoff/pending under a key with no
-   colon.
-2. preamp_gain at ff_hot_low: 5.98 (5.78 on the committed slice). Open-loop gain 7.19
-   (7.40 at ff_hot), transient gain 83 % of it; cmp to lat is 606 ps (596 ps at ff_hot),
-   and the auto-zero level falls to 0.80 V (latch_cm_v 0.798, 0.84 V at ff_hot).
-   Reachable by `at`: ff_hot at vdd = 1.14.
-3. overdrive_4mv at tap 1, at ss_hot_bcs, sf_low, fs_low, ff_hot_wcs, ss_cold_bcs and
-   ss_cold: the -4 mV decision, which follows a VREFP conversion, reads q = 1. At its
-   sampling instant VIN's node is only 1.0 to 3.6 mV below tap 1 (the source is 4 mV
-   below), because VIN is 2.8 to 5.1 mV above its source and tap 1 2.1 to 2.6 mV above
-   its ideal level, and C+'s bottom plate stands a further 4.5 to 7.2 mV above VIN's
-   node (ss_cold: VIN 382.4 mV, tap 1 383.4 mV, plate 389.5 mV; the plate is 3.8 mV
-   above VIN at tap 8 at tt). The held input is therefore above the tap and the slice
-   decides on it; the +4 mV decision, after a VREFN conversion, is right. The threshold
-   at tap 1, searched without a full-scale step before it, is -0.9 to -3.1 mV, within
-   1.2 mV of tap 8's except at ss_cold (-2.97 against +0.27 mV), so most of the error is
-   the memory of the full-scale conversion (R5 kickback), largest at the ladder's end.
-   Reachable by `at` (tap = 1) at ss_cold only; the five crossings are not.
-4. overdrive_4mv at tap 15, at ss_hot_bcs and ss_cold: the +4 mV decision, after a VREFN
-   conversion, is unfinished. VIN's node stands 3.2 mV (ss_cold) and 4.1 mV above tap 15
-   but C+'s plate is 3.0 mV (ss_cold) and 1.3 mV below VIN's node, so the held input is
-   0.2 mV and 2.7 mV; the StrongARM output falls to 0.1 VDD 3.5 ns (ss_cold) and 3.2 ns
-   after lat has fallen, and q rises then. Reachable by `at` (tap = 15) at ss_cold;
-   ss_hot_bcs is not.
+   colon (crossings).
+2. overdrive_ends at tap 1 and at tap 15 at ss_cold, and at tap 15 at ss_hot_bcs. At
+   ss_cold tap 1's -4 mV step, after VREFP, holds -0.48 mV on C+'s plate and tap 15's
+   +4 mV step, after VREFN, -0.47 mV; at ss_hot_bcs tap 15's +4 mV step holds +2.68 mV
+   and resolves late. The no-mismatch threshold at the ends is the cause: -4.30 mV at
+   tap 1 and +4.00 mV at tap 15 at ss_cold (-2.97 and +0.61 mV in the record before),
+   +3.41 mV at tap 15 at ss_hot_bcs, against +0.95 and -0.65 mV at tap 8. The doubled
+   tap switches and C+'s dummy were balanced at mid-rail (tap 8, the dummy's size set by
+   the no-mismatch residual there); at the ends of the ladder one half of each tgate
+   conducts and their charge reaches the two plates unevenly. The five crossings where
+   tap 1 decided wrong in the record before now decide right. The ss_cold case is the
+   row overdrive_ends on a locked corner (signoff/pending); ss_hot_bcs is not reachable
+   by `at`. See Design failures, item 34.
+3. The tail margin at ss_cold_bcs, not measured (above): the check did not run, so it
+   counts as failed, not as met.
 
-Aims that are no row, missed at the crossings as at the locked corners: settling at lat
-within 1 mV (-0.97 to -4.62 mV); residual without mismatch within 1 mV at tap 8 (-3.17
-mV at ss_hot_bcs, -2.08 at sf_low, -2.05 at ff_hot_low, -1.67 at ss_cold_bcs, -1.33 at
-fs_low); tap 8 within R5's 2 mV when VIN steps full scale every conversion (2.29 to 5.82
-mV); gain 6.5 also at ff_hot (6.42, CI at 7ec5e04).
-
-## The same benches on the committed slice
-
-The first run (05:06 to 05:28, its logs not kept in the project), tap 8 only, with the
-slice's estimated wire loads:
-
-| corner | gain | settle mV | overdrive wrong | residual mV |
-|---|---|---|---|---|
-| ss_hot_bcs | 5.35 | -3.82 | 0 | -3.66 |
-| ff_hot_low | 5.78 | -2.73 | 0 | -2.19 |
-| ff_cold | 9.23 | -1.34 | 0 | -1.15 |
-| sf_low | 7.70 | -1.87 | 0 | -2.28 |
-| fs_low | 7.70 | -1.56 | 0 | -1.49 |
-| ff_hot_wcs | 7.50 | -1.10 | 0 | -0.47 |
-| ss_cold_bcs | 7.50 | -5.89 | 0 | -3.22 |
-
-Without the seven capacitors the gain rises by 0.15 to 0.4, settling improves by up to
-1.3 mV (ss_cold_bcs) and the residual moves by at most 1.6 mV (ss_cold_bcs); the gain
-misses and the tap-8 decisions do not change. At tt the overdrive figures move too
-(t_dec_ps 242 against 313, od_neg_mv -7.81 against -8.31), so the CI figures of
-overdrive and offset hold for the committed slice, with its estimated wire loads.
-
-The eight wrong decisions at taps 1 and 15 hold on the committed slice: one `signoff
-sim` of the tap-taking overdrive deck at taps 1 and 15 at ss_hot_bcs, sf_low, fs_low, ff_hot_wcs,
-ss_cold_bcs and ss_cold, 06:35 UTC on e3c88be (20 CPU minutes, outside `make
-crossings`), gave one wrong decision at tap 1 at all six corners and at tap 15 at
-ss_hot_bcs and ss_cold, and none at tap 15 at the other four, as above.
+Aims that are no row, missed at the crossings as at the locked corners: the no-mismatch
+residual within 1 mV at taps 1 and 15 at every corner but ff_cold (up to -4.30 and
++4.00 mV), and at tap 8 everywhere within it; tap 8 within R5's 2 mV when VIN steps full
+scale every conversion (4.88 to 9.12 mV); alpha A at lat of 7 (3.03 to 4.67).
 
 ## Not run
 
 The staircase (68 conversions, about 10 CPU minutes a corner), latch_offset and every
 mismatch bench at the crossings; the slice's extraction at any crossing; `at` rows in
-signoff/flash.toml (the lead's to add).
+signoff/flash.toml for the crossings beyond the two kept as rows.

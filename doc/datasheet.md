@@ -15,8 +15,8 @@ SystemVerilog encoder with bubble correction turns the thermometer code into bin
  VREFN -- bootstrap -- vgate (fixed VREFN + ~0.86 VDD in az, below 1.6 V)
  VREFP -[seg16]- tap15 -[slice 15]- ... - tap1 -[slice 1]- VREFN
                   slice k holds ladder segment k, from tap k-1 to tap k
-                  every slice: C+ and C- with their switches, preamp, StrongARM,
-                  SR latch and its own ladder segment
+                  every slice: C+ and C- with their switches (tap switches two
+                  tgates each), preamp, StrongARM, SR latch and its own ladder segment
  CLK -> clkgen -> az/aze/cmp/lat/clkd -> 15 slices and the encoder
  IBIAS (50 uA) -> biastree -> 15 tail currents + 15 bleed currents
  q[15:1], clkd -> flash4_enc (3-input majority, one-hot, quasi-gray ROM, binary) -> D[3:0]
@@ -93,7 +93,7 @@ made it. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, wcs passives), f
 | preamp gain at the start of lat | 8.14 | 7.15 | 6.94 | 6 | schematic, `az_op`, CI at ae4487f |
 | preamp gain at 1.14 V | | | 6.44 | 6 | schematic, `az_op` at vdd = 1.14, CI at ae4487f |
 | tail device Vds less Vdsat | 135 mV | 89 mV | 183 mV | 0 | schematic, `az_op`, CI at ae4487f |
-| residual offset, abs(mean) + 3 sigma, 30 seeds | 4.00 mV | 8.52 mV (15 of 30 seeds ran) | 6.53 mV | 8 mV (open at ss_cold) | schematic, `make offset` at f32def5 (tt) and 97c2022 |
+| residual offset, abs(mean) + 3 sigma, 30 seeds | 4.49 mV | 5.78 mV | 6.06 mV | 8 mV | schematic, `make offset` at 33f4ae8 (tt, ff_hot) and a955683 (ss_cold) |
 | SNDR, -0.5 dBFS near fs/10, worst of five seeds | 25.64 dB | 25.48 dB | 25.67 dB | 23 dB | model, `model`, CI at ae4487f |
 | SNDR, -0.5 dBFS near fs/2, worst of five seeds | 25.51 dB | 25.28 dB | 25.58 dB | 22 dB (stretch) | model, `model`, CI at ae4487f |
 | largest code-edge difference, model against transistors | 0.125 LSB | 0.125 LSB | 0 LSB | 0.3 LSB | model and schematic, `agree`, CI at ae4487f |
@@ -114,29 +114,28 @@ Only the figure after auto-zero binds. Before auto-zero, the preamp and the latc
 together show an input offset of sigma 2.67 mV (tt), 2.58 mV (ss_cold) and 3.01 mV
 (ff_hot) at the preamp gates (`make offset-open`, schematic, seeds 1 to 30, circuit of
 2c02826). After auto-zero the residual threshold error of the slice at tap 8 is the
-figure below (`make offset`, schematic, 30 seeds a corner):
+figure below (`make offset`, schematic, 30 seeds a corner, all valid; tt and ff_hot at
+33f4ae8, ss_cold at a955683, whose offset deck only adds a second try of a failed
+operating point):
 
 | corner | mean | sigma | abs(mean) + 3 sigma | stored on the capacitors in auto-zero, sigma |
 |---|---|---|---|---|
-| tt | -1.30 mV | 1.47 mV | 5.71 mV | 1.80 mV |
-| ss_cold | -0.20 mV | 3.09 mV | 9.48 mV | 1.86 mV |
-| ff_hot | -1.77 mV | 2.75 mV | 10.03 mV | 1.74 mV |
+| tt | 0.41 mV | 1.36 mV | 4.49 mV | 2.23 mV |
+| ss_cold | 0.75 mV | 1.68 mV | 5.78 mV | 2.26 mV |
+| ff_hot | 0.68 mV | 1.79 mV | 6.06 mV | 2.18 mV |
 
 The stored offset is the preamp's offset times A / (1 + A), held on C+ and C- just
 before the sampling instant; the residual is what is left of the whole comparator's
 offset after auto-zero, read as the threshold of the slice at tap 8 by a bisection over
-ten conversions. Runs: `make offset` started at 3ec25a4 (tt, ss_cold) and 9da2a9e
-(ff_hot), with the slice and the benches of 4b2420d.
+ten conversions, against the tap's own voltage at each sampling instant. The row's
+8 mV is met at every corner on the schematic; the extracted slice has no offset bench
+yet. What is left is mostly the latch's own offset, which reaches the decision through
+alpha A of only 3.3 to 4.4 at lat (alpha 0.46 to 0.54), against the aim of 7.
 
 ![offset histogram](offset_histogram.png)
 
-The histogram and the paragraph above are from the runs named there, before this round's
-VIN switch pair, preamp bleeds and clkgen. With them (`make offset` at f32def5 for tt and
-97c2022 for ss_cold and ff_hot) the residual offset is 4.00 mV at tt and 6.53 mV at ff_hot,
-met; at ss_cold 15 of 30 seeds failed in the bench's read timing (Design failures, item
-29) and the other 15 give 8.52 mV, so the row stays open there. The latch's own offset
-still reaches the decision through alpha A of only about 3 to 4 at lat (alpha 0.40 to
-0.54), against the aim of 7.
+The histogram is from the earlier runs named in it (circuit of 4b2420d); it has not yet
+been drawn again from this round's runs.
 
 ## Dynamic performance
 

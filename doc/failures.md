@@ -321,25 +321,37 @@ Each design failure met, its cause and its fix (or its state where the fix is st
     (sa_p low), beside the SR latch's own initial condition; seed 5's operating point then
     converges (a scratch run of its deck).
 31. **residual_offset against this issue's 5 mV aim on the schematic (three attempts this
-    round).** Seeds 1 to 30, `signoff sim offset --samples 30` on working trees:
-    (1) the SR latch of item 30: ff_hot 5.92 mV (mean 0.18, sigma 1.91; 6.53 before),
-    ss_cold 8.59 mV on 27 seeds (mean 1.79, sigma 2.27). (2) with it, the StrongARM's pair
-    12u/0.35u and its PMOS 2u/0.2u (latch sigma at tt 4.65 to 4.05 mV, `latch_offset`
-    with the drawn wire load): ff_hot 5.52 mV (mean 0.09, sigma 1.81), ss_cold 7.22 mV on
-    25 seeds (mean 0.97, sigma 2.08), but the preamp's gain at lat fell from 6.93 to 6.76
-    (6.44 to 6.28 at 1.14 V) and three seeds at ss_cold failed the search with "no
-    resolved decision of one sign": the larger latch stays undecided with 1.9 to 2.0 mV at
-    its input until lat falls, 572 ps at ss_cold; not kept. Larger single devices changed
-    the latch's sigma at tt little (cross-coupled NMOS 4u: 4.47 mV; PMOS 3u/0.2u:
-    4.58 mV): no one device dominates it. (3) the circuit of (1) with the operating-point
-    fix, `make offset` at 2141653: figures in the error budget. Analysis: at ss_cold one
-    seed (7) fails on the memory of the previous conversion: 5.9 mV of input after a
-    -14.7 mV conversion gives the preamp -1.45 mV at lat, where 4.8 mV gives -5.6 mV, the
-    same memory that R33 and R34 measure (the preamp and C+'s plate still moving at lat);
-    and alpha at ss_cold is 0.40, where the tap switches at mid-rail conduct least. The
-    5 mV aim needs alpha A at lat near 7 at ss_cold (now about 2.9) and the tap switches'
-    restore within the compare phase: a second gain stage and tap switches with more gate
-    drive, with the layout that follows them; not reached in this issue.
+    round).** Seeds 1 to 30 a corner, `signoff sim offset --samples 30` on working trees
+    and `make offset`: (1) the SR latch of item 30: ff_hot 5.92 mV (mean 0.18, sigma
+    1.91; 6.53 before), ss_cold 8.59 mV on 27 seeds (mean 1.79, sigma 2.27); `make offset`
+    at 2141653 (with the operating-point fix of item 30): tt 3.85 mV (mean 0.05, sigma
+    1.27), ss_cold 8.52 mV on 28 seeds (mean 1.84, sigma 2.23). (2) with it, the
+    StrongARM's pair 12u/0.35u and its PMOS 2u/0.2u (latch sigma at tt 4.65 to 4.05 mV,
+    `latch_offset` with the drawn wire load): ff_hot 5.52 mV (mean 0.09, sigma 1.81),
+    ss_cold 7.22 mV on 25 seeds (mean 0.97, sigma 2.08), but the preamp's gain at lat fell
+    from 6.93 to 6.76 (6.44 to 6.28 at 1.14 V) and three seeds at ss_cold failed the
+    search with "no resolved decision of one sign": the larger latch stays undecided with
+    1.9 to 2.0 mV at its input until lat falls, 572 ps at ss_cold; not kept. Larger single
+    devices changed the latch's sigma at tt little (cross-coupled NMOS 4u: 4.47 mV; PMOS
+    3u/0.2u: 4.58 mV): no one device dominates it. (3) the tap switches. Read at ss_cold
+    without mismatch, C-'s plate xn was 1.4 mV from the tap at the sampling instant and
+    C+'s plate 3 to 10 mV from it at lat: the tgates at mid-rail (tap 8, 0.6 V of
+    1.14 V) have both halves near threshold. Doubling only the cmp switches (C+'s and
+    C-'s) gave alpha 0.489 and 9.72 mV at ss_cold (mean 5.44, sigma 1.43); doubling all
+    three with no other change moved the no-mismatch residual at ss_cold to -7.2 mV, and
+    doubling C-'s az switch alone to -15.7 mV: the az edges reach xn through C-'s larger
+    switch and not xp. Kept: all three doubled and a dummy of C-'s az switches on xp,
+    2u/4u, sized on the no-mismatch residual (none -7.2 mV, 4u/8u +8.0 mV, 2u/4u -0.19 mV
+    at ss_cold; -0.45 and -0.42 mV at tt and ff_hot). At 8e9b3a3 (plates 15.3 fF): 4.39 /
+    4.92 on 27 seeds / 6.01 mV; `make offset` at 33f4ae8 and a955683 (plates 21.4 fF, as
+    drawn): **4.49 / 5.78 / 6.06 mV** at tt / ss_cold / ff_hot, all 90 seeds valid. It
+    costs the ends' overdrive at ss_cold and more tap memory (item 34). Analysis: the
+    residual is now mostly the latch: at ff_hot each of the StrongARM's two thresholds has
+    sigma 5.84 mV, over alpha A of 3.64 at lat 1.60 mV of the residual's 1.79 mV sigma; at
+    ss_cold 4.13 mV over 3.26, 1.27 of 1.68 mV. The 5 mV aim needs alpha A at lat near 7 (alpha 0.75 with a
+    second gain stage) or a latch of sigma near 3.5 mV that still resolves within lat at
+    ss_cold; neither was reached in this issue, and the row stands open with these
+    figures.
 32. **The doubled tap switches' first drawing took xn up on Metal4 between the az_b and cmp
     lines.** With the second tgates in a row flipped above the first, xn crossed both rows
     on a Metal4 riser from the lower row's Metal3 a bar to the upper row's, each Metal3 bar
@@ -350,3 +362,41 @@ Each design failure met, its cause and its fix (or its state where the fix is st
     through C+'s, and its run to C- moved 0.85 um clear of the upper row's cmp bar: az
     0.59, az_b 0.64 and cmp 1.08 fF; xn 21.4 fF in all, xp 17.6 fF (the drawing with one
     tgate a switch: 15.7 and 13.1 fF).
+33. **Mismatch seeds at ss_cold without an operating point (offset).** With the tap
+    switches doubled, `make offset` at ss_cold lost seeds 4, 23 and 25 (8e9b3a3): gmin
+    stepping, source stepping and the transient operating point all failed, every node
+    NaN. gmin 1e-11 S brought those three back and lost seed 24 (33f4ae8); 1e-10 S lost
+    seeds 2, 3, 4, 6, 8, 10 and 28; .nodeset in place of the preamp gates' .ic lost 3, 8
+    and 27 (operating point alone, seeds 1 to 30). At t = 0 lat is high and fifteen
+    StrongARMs regenerate from their initial conditions, so the point is ill-conditioned
+    and which seed fails moves with any solver setting. Fix: the offset deck runs a
+    transient whose operating point fails once more from the start with gmin 1e-10 (no
+    seed failed both); a seed that fails both fails the bench. On seed 1, which converges
+    with both, the residual moves 2.3 uV (-1.4586 against -1.4563 mV).
+34. **The doubled tap switches cost the ends' overdrive at ss_cold, and the taps' memory
+    turns +/-4 mV steps wrong after a full-scale conversion on the same side.**
+    `signoff sim overdrive` at 33f4ae8 (the row overdrive_ends' sweep): one wrong decision
+    at tap 1 and one at tap 15 at ss_cold, where 9d54fae's tap switches (with the same
+    21.4 fF plates, a scratch run) decided all four right. C+'s plate held -0.48 mV for
+    the -4 mV step at tap 1 (VIN less the tap -2.22 mV; -1.83 and -3.27 mV before) and
+    -0.47 mV for the +4 mV step at tap 15 (+1.90 and +3.50 mV before): the previous
+    full-scale conversion is carried 1 to 2 mV further, and the ends' thresholds without
+    mismatch moved: -4.30 mV at tap 1 and +4.00 mV at tap 15 at ss_cold (`make
+    crossings` at a955683; -2.97 and +0.61 mV in the record before), against +0.95 mV at
+    tap 8. The doubled switches and C+'s dummy were balanced at mid-rail, where the dummy
+    was sized; at the ends one half of each tgate conducts and the charge of az's edges
+    reaches xp and xn unevenly. At the same commit `make
+    kickback` reads tap 8 at the sampling instant 9.45 / 11.38 / 7.99 mV from its DC value
+    (7.28 / 8.10 / 5.99 at 2141653). The overdrive bench runs each step after a
+    full-scale conversion on the opposite side, where the tap's memory moves the
+    threshold away from the step. A scratch copy of the deck with the full-scale
+    conversion on the same side (VREFP, then tap + 4 mV; VREFN, then tap - 4 mV) decides
+    both steps at tap 8 wrong at tt, ss_cold and ff_hot (VIN less the tap at the sampling
+    instant -3.53 mV for the +4 mV step at tt), and on 9d54fae's tap switches it decides
+    two wrong at tt and one at ss_cold: the ladder's memory, R34, is larger than 4 mV
+    with or without the doubled switches. Halving each tap's decoupling (0.5 to 0.25 pF,
+    a scratch run of `kickback`) lowers tap 8's worst error only from 11.38 to 7.92 mV at
+    ss_cold and from 9.45 to 7.93 mV at tt. One attempt at the ends: the VIN switch's PMOS
+    16u (10u) with C-'s PMOS dummy 8u (5u), scratch `overdrive` at ss_cold: tap 15's plate
+    +1.68 mV, tap 1's -0.10 mV, one wrong decision at each still. Not fixed in this issue: the rows stand open in
+    signoff/pending (overdrive_ends) and the review (R34, R35).
