@@ -121,7 +121,7 @@ operating point):
 | corner | mean | sigma | abs(mean) + 3 sigma | stored on the capacitors in auto-zero, sigma |
 |---|---|---|---|---|
 | tt | 0.41 mV | 1.36 mV | 4.49 mV | 2.23 mV |
-| ss_cold | 0.75 mV | 1.68 mV | 5.78 mV | 2.26 mV |
+| ss_cold | 0.75 mV | 1.67 mV | 5.78 mV | 2.26 mV |
 | ff_hot | 0.68 mV | 1.79 mV | 6.06 mV | 2.18 mV |
 
 The stored offset is the preamp's offset times A / (1 + A), held on C+ and C- just
@@ -134,8 +134,8 @@ alpha A of only 3.3 to 4.4 at lat (alpha 0.46 to 0.54), against the aim of 7.
 
 ![offset histogram](offset_histogram.png)
 
-The histogram is from the earlier runs named in it (circuit of 4b2420d); it has not yet
-been drawn again from this round's runs.
+The histogram is drawn from the same 90 seeds (`make plots`), with each corner's run
+named beneath it.
 
 ## Dynamic performance
 
@@ -162,9 +162,10 @@ SNDR falls with frequency most at ss_cold, where the input lag is 245 ps at 0.4 
 ![SNDR against input frequency](sndr_frequency.png)
 
 The model holds no memory from one conversion to the next. The transistor benches show
-that a full-scale step moves VIN, C+'s plate and the taps by 1 to 7 mV at the next
-sampling instant (Error budget, kickback line), so the model's figure near fs/2, where
-successive samples are far apart, is optimistic by that much of threshold error.
+that a full-scale step moves VIN and C+'s plate by 1 to 5 mV and the taps by 8 to
+11 mV at the next sampling instant (Error budget, kickback line; `make kickback` at
+33f4ae8), so the model's figure near fs/2, where successive samples are far apart, is
+optimistic by that much of threshold error.
 
 ## Static linearity
 
@@ -193,10 +194,11 @@ The comparator slice is drawn in Magic (layout/, one block a file), 84.2 x 21.64
 two tgates, the second in a row flipped above the first, and C+'s dummy of C-'s az
 switches sits beside C+'s switch; on the extraction (capacitance only) the bottom plates
 carry xp 17.6 and xn 21.4 fF. It is clean in DRC and matched in LVS (`signoff run
-signoff/slice.toml`). On the extraction of the drawing before the switches were doubled,
-the 4 mV overdrive row was met at tt and missed at ss_cold and ff_hot (not rerun since),
-so every figure of this sheet still comes from the schematic slice. The slice is being drawn again
-after the comparator's redesign.
+signoff/slice.toml`). On its extraction the 4 mV overdrive row is met at tt, ss_cold and
+ff_hot (latch slack 459, 241 and 551 ps; `signoff run signoff/slice.toml` at a955683);
+the extracted slice has no offset bench yet, so every other figure of this sheet comes
+from the schematic slice, whose wire estimates are the drawing's extracted totals. The
+slice is drawn again, with the converter on its extraction, in the next issue.
 
 ![slice layout](slice_layout.png)
 

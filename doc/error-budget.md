@@ -29,7 +29,7 @@ schematic, 24 December 2026 (UTC), at most eight ngspice processes at once on 8 
 | item | budget | filled in by | figure now (tt / ss_cold / ff_hot) |
 |---|---|---|---|
 | quantisation | ideal SNDR about 25.8 dB at -0.5 dBFS (a coherent sine through 15 ideal thresholds) | the tcltest case of the sine fit (an ideally quantised coherent sine) and the model | not run again in this round: 25.84 dB computed from the quantised record itself, 25.89 dB from the four-parameter fit (`make test`); the model with each corner's fitted thresholds and offsets of sigma 8 mV / 3 reads 25.65, 25.48, 25.71 dB near fs/10 at tt, ss_cold, ff_hot, worst of five seeds (the model bench in CI at 24e9f32, parameters fitted on the schematic) |
-| residual offset after auto-zero | abs(mean) + 3 sigma <= 8 mV (row); this issue's aim 5 mV on the schematic | `make offset` (`offset`, slice at tap 8, 30 seeds a corner) | **4.49 / 5.78 / 6.06 mV** (mean 0.41 / 0.75 / 0.68, sigma 1.36 / 1.68 / 1.79 mV), all 90 seeds valid: the row's 8 mV met at every corner on the schematic, the 5 mV aim met at tt only. At ss_cold 25 of 30 seeds had trials resolved only after lat fell (54 such trials) and 5 seeds a trial left undecided (6 trials); their brackets stay within 1.94 mV. Before the tap switches were doubled (`make offset` at 2141653): 3.85 mV at tt, 8.52 mV at ss_cold on 28 seeds |
+| residual offset after auto-zero | abs(mean) + 3 sigma <= 8 mV (row); this issue's aim 5 mV on the schematic | `make offset` (`offset`, slice at tap 8, 30 seeds a corner) | **4.49 / 5.78 / 6.06 mV** (mean 0.41 / 0.75 / 0.68, sigma 1.36 / 1.67 / 1.79 mV), all 90 seeds valid: the row's 8 mV met at every corner on the schematic, the 5 mV aim met at tt only. At ss_cold 25 of 30 seeds had trials resolved only after lat fell (54 such trials) and 5 seeds a trial left undecided (6 trials); their brackets stay within 1.94 mV. Before the tap switches were doubled (`make offset` at 2141653): 3.85 mV at tt, 8.52 mV at ss_cold on 28 seeds |
 | of which: preamp offset / (alpha (1 + A)) | sigma <= 1.0 mV | `offset` raw_mv (the stored offset) with `az_op` alpha and gain | stored offset sigma 2.23 / 2.26 / 2.18 mV (same runs); alpha (1 + A) from `az_op` 4.90 / 3.72 / 4.17: **0.45 / 0.61 / 0.52 mV**, within budget |
 | of which: latch offset / (alpha A) (R32) | sigma <= 1.2 mV; R32: alpha A at lat >= 7, StrongARM sigma at its input <= 5 mV, memory < 2 mV | `make latch-offset` (StrongARM and SR latch driven by a real preamp, 30 seeds a corner) with `az_op` gain_vin (alpha A at the start of lat) | alpha A at lat (az_op gain_vin): **4.36 / 3.26 / 3.64**, 3.44 at ff_hot with 1.14 V (aim 7: missed at every corner). StrongARM threshold at its input, the one farther from zero of the two after q = 0 and q = 1: mean -0.12 / -0.15 / -0.10 mV, sigma **5.22 / 5.06 / 7.52 mV** (aim 5 mV: missed; each threshold alone has sigma 3.97 and 3.96 / 3.88 and 4.13 / 5.84 and 5.84 mV). Memory, the threshold after q = 1 less that after q = 0: mean 2.92 / 2.14 / 3.98 mV, largest 5.33 / 4.07 / 6.75 mV, over 2 mV in 24 / 21 / 30 of 30 seeds (aim 2 mV: missed). Referred to VIN through alpha A at lat: **1.20 / 1.55 / 2.07 mV** sigma (budget 1.2 mV: met at tt only, at the limit). At ss_cold 10 seeds had trials that resolved only after lat fell (34 trials); seed 18 ended with a 15.9 mV bracket, the others within 2.1 mV. The bench's lat is 0.8 ns wide at every corner; clkgen gives 683 / 570 / 772 ps (below). The bench drives the latch from its own preamp, so the tap switches do not reach it: its figures are those of 2141653 to the digit |
 | of which: switch charge injection | abs(mean) <= 0.5 mV, sigma <= 0.3 mV | no-mismatch `offset` (`make crossings`, slice at tap 8 on the locked corners) | no-mismatch residual at tap 8 **-0.34 / +0.95 / -0.36 mV** (`make crossings` at a955683): within R16's 1 mV, over this line's 0.5 mV at ss_cold. At taps 1 and 15 -1.19 and +2.08 (tt), **-4.30 and +4.00** (ss_cold), -0.37 and +1.57 mV (ff_hot): the doubled tap switches and C+'s dummy were balanced at mid-rail, and at the ends one half of each tgate conducts (Design failures, item 34); in the record before (e39a18b) -2.97 and +0.61 mV at ss_cold |

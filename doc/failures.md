@@ -348,7 +348,7 @@ Each design failure met, its cause and its fix (or its state where the fix is st
     costs the ends' overdrive at ss_cold and more tap memory (item 34). Analysis: the
     residual is now mostly the latch: at ff_hot each of the StrongARM's two thresholds has
     sigma 5.84 mV, over alpha A of 3.64 at lat 1.60 mV of the residual's 1.79 mV sigma; at
-    ss_cold 4.13 mV over 3.26, 1.27 of 1.68 mV. The 5 mV aim needs alpha A at lat near 7 (alpha 0.75 with a
+    ss_cold 4.13 mV over 3.26, 1.27 of 1.67 mV. The 5 mV aim needs alpha A at lat near 7 (alpha 0.75 with a
     second gain stage) or a latch of sigma near 3.5 mV that still resolves within lat at
     ss_cold; neither was reached in this issue, and the row stands open with these
     figures.
