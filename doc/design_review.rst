@@ -325,8 +325,10 @@ a955683, named in each state; schematic unless marked).
        tcl/soa.tcl (thin oxide 1.6 V on every pair; thick oxide 3.0 V).
      - row soa_devices (``soa`` with its post script tcl/soa.tcl; tests/soa.test on
        log excerpts)
-     - met on the schematic: 0 devices at tt, ss_cold and ff_hot (CI at ae4487f); the
-       drawn slice has the new switch pair (DRC clean, LVS matched)
+     - met on the schematic: 0 devices at tt, ss_cold and ff_hot (CI at 961c64c) and at
+       the seven crossings (``make crossings`` at a955683); the gate at most 1.446 V at
+       ff_hot (``make bootstrap-level`` at 33f4ae8), 1.471 V at ff_hot_wcs; the drawn
+       slice has the new switch pair (DRC clean, LVS matched)
    * - R31
      - alpha 0.46 to 0.54 against the 0.85 aim.
      - binding row (residual)

@@ -46,7 +46,7 @@ The datasheet (`doc/datasheet.md`) gives the results for users of the IP, with i
 The table below is the designers' view. Transistor figures are schematic figures, with the
 slice's wire estimates set to the drawn slice's extracted totals (the converter's benches
 still simulate the schematic slice), from the `signoff run` of CI on a clean clone at
-commit ae4487f, unless the run column says otherwise. Model figures come
+commit 961c64c, unless the run column says otherwise. Model figures come
 from `flash4_model` with the parameters fitted at each corner in the same run. Corners:
 tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, wcs passives), ff_hot (ff, 1.26 V, 105 C,
 bcs passives).
@@ -54,23 +54,23 @@ bcs passives).
 | figure | tt | ss_cold | ff_hot | limit | met | run |
 |---|---|---|---|---|---|---|
 | staircase, wrong codes of 64 | 0 | 0 | 0 | 0 | met | `staircase` |
-| power | 5.56 mW | 4.93 mW | 6.16 mW | 9 mW at tt | met (tt) | `staircase` |
-| wrong decisions on +/-4 mV after a full-scale cycle, tap 8 | 0 | 0 | 0 | 0 | met; extracted: pending | `overdrive` |
-| the same at taps 1 and 15 | 0 | 0 | 0 | 0 | met | `overdrive` (row overdrive_ends) |
-| latch slack at +/-4 mV, tap 8 (lat fall less resolution) | 491 ps | 334 ps | 576 ps | | | `overdrive` |
-| devices past their rating after the operating point | 0 | 0 | 0 | 0 | met | `soa` (row soa_devices; vgate at most 1.42, 1.38, 1.46 V) |
-| auto-zero loop phase margin | 86.9 deg | 78.7 deg | 89.1 deg | 60 deg | met | `az_loop`, signoff sim at d71cd99 |
-| preamp gain at the start of lat | 8.14 | 7.15 | 6.94 | 6 (aim 7) | met | `az_op` |
-| the same at ff_hot with 1.14 V | | | 6.44 | 6 (aim 7) | met | `az_op` (row preamp_gain_low_supply) |
-| tail Vds minus Vdsat | 135 mV | 89 mV | 183 mV | 0 | met | `az_op` |
-| input divider alpha | 0.54 | 0.40 | 0.53 | aim 0.75 | missed | `az_op` |
-| preamp settling at lat, input-referred | -0.20 mV | -2.39 mV | -0.06 mV | aim 1 mV | met / pending / met | `az_op` |
-| residual offset, abs(mean) + 3 sigma, 30 seeds | 4.00 mV | 8.52 mV on 15 seeds | 6.53 mV | 8 mV (aim 5) | met / pending / met | `make offset` at f32def5 (tt) and 97c2022 (ss_cold, ff_hot): mean 0.07, 1.20, 0.18 mV; sigma 1.31, 2.44, 2.12 mV; at ss_cold 15 of 30 seeds failed in the bench (Design failures, item 29) |
-| no-mismatch residual | -0.66 mV | -0.06 mV | +0.02 mV | aim +/-1 mV | met | `offset` with no mismatch, signoff sim at e4d1bc6 (before the new clkgen) |
+| power | 5.85 mW | 5.19 mW | 6.50 mW | 9 mW at tt | met (tt) | `staircase` |
+| wrong decisions on +/-4 mV after a full-scale cycle, tap 8 | 0 | 0 | 0 | 0 | met; extracted: met | `overdrive` (extracted: signoff/slice.toml, latch slack 459, 241, 551 ps) |
+| the same at taps 1 and 15 | 0 | 1 at tap 1, 1 at tap 15 | 0 | 0 | met / pending / met | `overdrive` (row overdrive_ends; Design failures, item 34) |
+| latch slack at +/-4 mV, tap 8 (lat fall less resolution) | 481 ps | 319 ps | 563 ps | | | `overdrive` |
+| devices past their rating after the operating point | 0 | 0 | 0 | 0 | met | `soa` (row soa_devices; vgate at most 1.41, 1.37, 1.45 V) |
+| auto-zero loop phase margin | 85.2 deg | 79.8 deg | 88.0 deg | 60 deg | met | `az_loop` |
+| preamp gain at the start of lat | 8.04 | 7.13 | 6.86 | 6 (aim 7) | met | `az_op` |
+| the same at ff_hot with 1.14 V | | | 6.36 | 6 (aim 7) | met | `az_op` (row preamp_gain_low_supply) |
+| tail Vds minus Vdsat | 135 mV | 90 mV | 183 mV | 0 | met | `az_op` |
+| input divider alpha | 0.54 | 0.46 | 0.53 | aim 0.75 | missed | `az_op` |
+| preamp settling at lat, input-referred | -0.11 mV | -1.36 mV | +0.12 mV | aim 1 mV | met / pending / met | `az_op` |
+| residual offset, abs(mean) + 3 sigma, 30 seeds | 4.49 mV | 5.78 mV | 6.06 mV | 8 mV (aim 5) | met / pending / pending (aim) | `make offset` at 33f4ae8 (tt, ff_hot) and a955683 (ss_cold): mean 0.41, 0.75, 0.68 mV; sigma 1.36, 1.67, 1.79 mV; all 90 seeds valid; the row is judged on the extraction, which has no offset bench yet |
+| no-mismatch residual, tap 8 (taps 1 and 15) | -0.34 mV (-1.19, +2.08) | +0.95 mV (-4.30, +4.00) | -0.36 mV (-0.37, +1.57) | aim +/-1 mV | met at tap 8; pending at the ends | `offset` with no mismatch, `make crossings` at a955683 |
 | encoder through d_cosim, 52 known vectors with bubbles | 0 mismatches | | | 0 | met | `make enc-vectors` (Verilator) |
-| SNDR near fs/10, -0.5 dBFS, worst of five offset seeds | 25.64 dB | 25.48 dB | 25.67 dB | 23 dB | met | `model` (model) |
-| SNDR near fs/2 (stretch) | 25.51 dB | 25.28 dB | 25.58 dB | 22 dB | met | `model` (model) |
-| model against transistors, largest code-edge difference | 0.125 LSB | 0.125 LSB | 0 LSB | 0.3 LSB | met | `agree` (ramp of 1/8 LSB a conversion) |
+| SNDR near fs/10, -0.5 dBFS, worst of five offset seeds | 25.58 dB | 25.30 dB | 25.64 dB | 23 dB | met | `model` (model) |
+| SNDR near fs/2 (stretch) | 25.38 dB | 24.92 dB | 25.49 dB | 22 dB | met | `model` (model) |
+| model against transistors, largest code-edge difference | 0.125 LSB | 0.25 LSB | 0.125 LSB | 0.3 LSB | met | `agree` (ramp of 1/8 LSB a conversion) |
 | encoder bench in Icarus, failed checks of 2001 | 0 | | | 0 | met | `logic` |
 | output bits unknown in reset | 0 | | | 0 | met | `logic` |
 | encoder layout, violations after routing | 0 | | | 0 | met | `flow` (stock OpenROAD flow) |
@@ -125,7 +125,7 @@ are in the Error budget and Crossings (`doc/`).
 ## Set up and run
 
 The project needs these tools; the versions are those installed on the machine that ran
-the CI at 24e9f32, each as its own version command prints it:
+the CI at 961c64c, each as its own version command prints it (read again at 961c64c):
 
 | tool | version | command |
 |---|---|---|
@@ -166,8 +166,8 @@ not counted.
 
 The project's own tests (the d_cosim vector deck, the known-answer cases of the loop-gain
 and knee measurements, and the tcltest suite of the measurement code, the fit, the ramp
-reader and the flow's report reader), ending in the count of passed and failed tests (73
-passed, 0 failed):
+reader and the flow's report reader), ending in the count of passed and failed tests (81
+tcltest cases passed, 0 failed, in CI at 961c64c):
 
     make test
 
@@ -188,7 +188,7 @@ packages when it is missing).
 
 | run | time |
 |---|---|
-| `.ci/run`, the whole CI (`make check`) | 1377 s (23.0 min) of wall time, 126 CPU minutes, on 8 cores with no other work, at commit 24e9f32; `doc/ci-times.md` gives each bench |
+| `.ci/run`, the whole CI (`make check`) | 2091 s (34.8 min) of wall time, 193 CPU minutes, on 8 cores with no other work, at commit 961c64c; `doc/ci-times.md` gives each bench (the per-bench table there is from 24e9f32) |
 | `make test` | 13 s from a clean tree (netlists and co-simulation library built first), 2.6 s once they are built, at commit 52ec32b, on 8 cores shared with other work |
 | one bench at one corner, `make bench` | the staircase at tt about 6.5 minutes; az_loop, overdrive and az_op at tt under a minute (az_op up to 104 s at ff_hot); offset at tt about a minute a sample |
 
@@ -215,7 +215,7 @@ worst, least, greatest, status), `spec/values.csv` (row, corner, value, unit, ne
 patched copy) and `netlists/`; slice.toml adds `drc/` (the kit's DRC decks' logs and
 reports) and `cells/slice/` (the GDS, the extraction and netgen's LVS). On the console it
 prints a line a check (PASS, OPEN, FAIL or N/A, with the failed items and notes) and last
-the verdict. In CI at 24e9f32 both configurations end in `SIGNOFF OPEN`: every row that
+the verdict. In CI at 961c64c both configurations end in `SIGNOFF OPEN`: every row that
 fails is on `signoff/pending`.
 
 ## Documents

@@ -1,6 +1,14 @@
 # CI times
 ## Clean-clone runs of this round
 
+- At 961c64c (the slice with its tap switches doubled; 24 December 2026, 01:46 to 02:21
+  UTC): 2091 s (34.8 min) of wall time, 193 CPU minutes (`time`: real 34m50.5s, user
+  192m46s), on 8 cores with no other work, empty HOME; exit 0. flash.toml SIGNOFF OPEN
+  (spec 1554 s, 16 of 17 items; overdrive_ends at ss_cold, on signoff/pending; faults
+  290 s, 3 of 3 caught); slice.toml SIGNOFF OPEN (DRC, LVS, extraction pass; the
+  extracted slice's overdrive met at three corners; residual_offset pending; the layout
+  fault caught). Within the 60-minute ceiling, over the 30-minute aim.
+
 - At ae4487f: 29.2 min of wall time, 166 CPU minutes; flash.toml failed on az_phase_margin
   (the az_loop operating point at ss_cold with the new clkgen; fixed in d71cd99), so
   slice.toml did not run.

@@ -66,16 +66,16 @@ sampling instant, one exact latency in the RTL, the model, the benches and this 
 ![phases](phases.png)
 
 Phase times after the rising CLK edge at the pin, from the fit's track deck (schematic,
-column of 15 slices), as the model bench read them in the CI run at commit ae4487f (the
-input lag row from the CI run at 24e9f32, before this round's VIN switch pair):
+column of 15 slices), as the model bench read them in the clean-clone CI run at commit
+961c64c:
 
 | time | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | sampling instant (aze falls) | 2.41 ns | 2.57 ns | 2.32 ns |
 | sampling instant to lat | 1.40 ns | 1.53 ns | 1.32 ns |
-| lat to q valid | 0.21 ns | 0.28 ns | 0.17 ns |
-| clkd rise | 0.78 ns | 1.03 ns | 0.63 ns |
-| input lag (held sample behind a moving VIN) at 0.4 / 0.6 / 0.8 V | 194 / 147 / 148 ps | 245 / 134 / 127 ps | 176 / 148 / 150 ps |
+| lat to q valid | 0.16 ns | 0.21 ns | 0.13 ns |
+| clkd rise | 0.80 ns | 1.07 ns | 0.65 ns |
+| input lag (held sample behind a moving VIN) at 0.4 / 0.6 / 0.8 V | 170 / 164 / 171 ps | 200 / 159 / 169 ps | 159 / 154 / 155 ps |
 
 ## Results
 
@@ -85,26 +85,27 @@ made it. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, wcs passives), f
 
 | figure | tt | ss_cold | ff_hot | limit | source and run |
 |---|---|---|---|---|---|
-| wrong codes on a 64-conversion mid-code staircase | 0 | 0 | 0 | 0 | schematic, `staircase`, CI at ae4487f |
-| power (supply, references, bias) | 5.56 mW | 4.93 mW | 6.16 mW | 9 mW at tt | schematic, `staircase`, CI at ae4487f |
-| wrong decisions on +/-4 mV after a full-scale cycle, slice at tap 8 | 0 | 0 | 0 | 0 | schematic, `overdrive`, CI at ae4487f |
-| the same at taps 1 and 15 | 0 | 0 | 0 | 0 | schematic, `overdrive` at taps 1 and 15, CI at ae4487f |
-| auto-zero loop phase margin | 86.9 deg | 78.7 deg | 89.1 deg | 60 deg | schematic, `az_loop`, signoff sim at d71cd99 |
-| preamp gain at the start of lat | 8.14 | 7.15 | 6.94 | 6 | schematic, `az_op`, CI at ae4487f |
-| preamp gain at 1.14 V | | | 6.44 | 6 | schematic, `az_op` at vdd = 1.14, CI at ae4487f |
-| tail device Vds less Vdsat | 135 mV | 89 mV | 183 mV | 0 | schematic, `az_op`, CI at ae4487f |
+| wrong codes on a 64-conversion mid-code staircase | 0 | 0 | 0 | 0 | schematic, `staircase`, CI at 961c64c |
+| power (supply, references, bias) | 5.85 mW | 5.19 mW | 6.50 mW | 9 mW at tt | schematic, `staircase`, CI at 961c64c |
+| wrong decisions on +/-4 mV after a full-scale cycle, slice at tap 8 | 0 | 0 | 0 | 0 | schematic and extracted slice, `overdrive`, CI at 961c64c |
+| the same at taps 1 and 15 | 0 | 1 at tap 1, 1 at tap 15 | 0 | 0 (open at ss_cold) | schematic, `overdrive` at taps 1 and 15, CI at 961c64c |
+| auto-zero loop phase margin | 85.2 deg | 79.8 deg | 88.0 deg | 60 deg | schematic, `az_loop`, CI at 961c64c |
+| preamp gain at the start of lat | 8.04 | 7.13 | 6.86 | 6 | schematic, `az_op`, CI at 961c64c |
+| preamp gain at 1.14 V | | | 6.36 | 6 | schematic, `az_op` at vdd = 1.14, CI at 961c64c |
+| tail device Vds less Vdsat | 135 mV | 90 mV | 183 mV | 0 | schematic, `az_op`, CI at 961c64c |
 | residual offset, abs(mean) + 3 sigma, 30 seeds | 4.49 mV | 5.78 mV | 6.06 mV | 8 mV | schematic, `make offset` at 33f4ae8 (tt, ff_hot) and a955683 (ss_cold) |
-| SNDR, -0.5 dBFS near fs/10, worst of five seeds | 25.64 dB | 25.48 dB | 25.67 dB | 23 dB | model, `model`, CI at ae4487f |
-| SNDR, -0.5 dBFS near fs/2, worst of five seeds | 25.51 dB | 25.28 dB | 25.58 dB | 22 dB (stretch) | model, `model`, CI at ae4487f |
-| largest code-edge difference, model against transistors | 0.125 LSB | 0.125 LSB | 0 LSB | 0.3 LSB | model and schematic, `agree`, CI at ae4487f |
+| SNDR, -0.5 dBFS near fs/10, worst of five seeds | 25.58 dB | 25.30 dB | 25.64 dB | 23 dB | model, `model`, CI at 961c64c |
+| SNDR, -0.5 dBFS near fs/2, worst of five seeds | 25.38 dB | 24.92 dB | 25.49 dB | 22 dB (stretch) | model, `model`, CI at 961c64c |
+| largest code-edge difference, model against transistors | 0.125 LSB | 0.25 LSB | 0.125 LSB | 0.3 LSB | model and schematic, `agree`, CI at 961c64c |
 | encoder bench, failed checks of 2001 | 0 | | | 0 | RTL in Icarus, `logic`, CI |
 | output bits unknown in reset, of 100 | 0 | | | 0 | RTL in Icarus, `logic`, CI |
-| devices past their rating after the operating point (kit check) | 0 | 0 | 0 | 0 | schematic, `soa`, CI at ae4487f |
+| devices past their rating after the operating point (kit check) | 0 | 0 | 0 | 0 | schematic, `soa`, CI at 961c64c |
 | encoder layout: violations after routing | 0 | | | 0 | stock OpenROAD flow, `flow`, CI |
 | encoder layout: worst setup and hold slack, slow and fast corners, 5% derate | 0.425 ns, 0.271 ns | | | 0 | stock OpenROAD flow, `flow`, CI |
 
-CI is the clean-clone `.ci/run` at commit 24e9f32 (`signoff run signoff/flash.toml`);
-`make offset` ran on the same circuit (Offset before and after auto-zero). The
+CI is the clean-clone `.ci/run` at commit 961c64c (`signoff run signoff/flash.toml` and
+`signoff run signoff/slice.toml`); `make offset` ran on the same circuit (Offset before and
+after auto-zero). The
 agreement is read on a ramp of 1/8 LSB a conversion, so it comes in steps of 1/8 LSB:
 0.125 LSB is one ramp step.
 
@@ -151,13 +152,14 @@ A 4-bit quantiser with ideal thresholds gives about 25.8 dB for such a sine.
 
 | corner | near fs/10 (24.96 MHz) | near fs/2 (124.45 MHz) | ENOB near fs/10 |
 |---|---|---|---|
-| tt | 25.65 dB | 25.28 dB | 3.97 |
-| ss_cold | 25.48 dB | 24.24 dB | 3.94 |
-| ff_hot | 25.71 dB | 25.52 dB | 3.98 |
+| tt | 25.58 dB | 25.38 dB | 3.96 |
+| ss_cold | 25.30 dB | 24.92 dB | 3.91 |
+| ff_hot | 25.64 dB | 25.49 dB | 3.97 |
 
-Model figures from the CI run; the curve against frequency is `make sndr-sweep`. The
-SNDR falls with frequency most at ss_cold, where the input lag is 245 ps at 0.4 V and
-134 ps at 0.6 V: the lag that changes with VIN bends the held sine.
+Model figures from the CI run at 961c64c; the curve against frequency is `make
+sndr-sweep` at a955683. The SNDR falls with frequency most at ss_cold, where the input
+lag is 200 ps at 0.4 V and 159 ps at 0.6 V: the lag that changes with VIN bends the held
+sine.
 
 ![SNDR against input frequency](sndr_frequency.png)
 
@@ -169,7 +171,7 @@ optimistic by that much of threshold error.
 
 ## Static linearity
 
-The model's ramp in the model bench (CI at 24e9f32; 1/16 LSB a conversion, first offset
+The model's ramp in the model bench (CI at 961c64c; 1/16 LSB a conversion, first offset
 seed, so its thresholds carry random offsets of sigma 8 mV / 3) gives the largest DNL
 and INL below. They are model
 figures at the residual-offset limit, not a measured converter's, and are read to 1/16
@@ -177,9 +179,9 @@ LSB.
 
 | corner | largest DNL | largest INL |
 |---|---|---|
-| tt | 0.31 LSB | 0.22 LSB |
+| tt | 0.31 LSB | 0.16 LSB |
 | ss_cold | 0.25 LSB | 0.16 LSB |
-| ff_hot | 0.31 LSB | 0.22 LSB |
+| ff_hot | 0.31 LSB | 0.16 LSB |
 
 The transfer curve below is the converter on transistors and the model with the fit's
 parameters on the same slow ramp at tt (`make agree-tt`); with no mismatch in the
