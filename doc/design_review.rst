@@ -385,7 +385,7 @@ a955683, named in each state; schematic unless marked).
        at ss_cold since the tap switches were doubled (``signoff sim overdrive`` at
        33f4ae8; met at ae4487f): the ends' no-mismatch thresholds are -4.30 and
        +4.00 mV there (``make crossings`` at a955683), the switches balanced at
-       mid-rail; in signoff/pending, one attempt (Design failures, item 34)
+       mid-rail; in signoff/pending after three attempts (Design failures, item 34)
    * - R36
      - Sampling instant spread 32.7 ps between slices at ss_cold (budget 10 ps).
      - stretch row

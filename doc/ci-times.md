@@ -7,7 +7,8 @@
   (spec 1554 s, 16 of 17 items; overdrive_ends at ss_cold, on signoff/pending; faults
   290 s, 3 of 3 caught); slice.toml SIGNOFF OPEN (DRC, LVS, extraction pass; the
   extracted slice's overdrive met at three corners; residual_offset pending; the layout
-  fault caught). Within the 60-minute ceiling, over the 30-minute aim.
+  fault caught). Within the 60-minute ceiling, over the 30-minute aim. The commits after
+  it change documents, plots and the reasons in signoff/pending, no bench, circuit or key.
 
 - At ae4487f: 29.2 min of wall time, 166 CPU minutes; flash.toml failed on az_phase_margin
   (the az_loop operating point at ss_cold with the new clkgen; fixed in d71cd99), so

@@ -396,7 +396,14 @@ Each design failure met, its cause and its fix (or its state where the fix is st
     two wrong at tt and one at ss_cold: the ladder's memory, R34, is larger than 4 mV
     with or without the doubled switches. Halving each tap's decoupling (0.5 to 0.25 pF,
     a scratch run of `kickback`) lowers tap 8's worst error only from 11.38 to 7.92 mV at
-    ss_cold and from 9.45 to 7.93 mV at tt. One attempt at the ends: the VIN switch's PMOS
-    16u (10u) with C-'s PMOS dummy 8u (5u), scratch `overdrive` at ss_cold: tap 15's plate
-    +1.68 mV, tap 1's -0.10 mV, one wrong decision at each still. Not fixed in this issue: the rows stand open in
+    ss_cold and from 9.45 to 7.93 mV at tt. Three attempts at the ends, each a scratch
+    `overdrive` at ss_cold (the row's sweep) and a no-mismatch `offset` at taps 1, 8 and
+    15, each leaving one wrong decision at each end: (1) the VIN switch's PMOS 16u (10u)
+    with C-'s PMOS dummy 8u (5u): tap 15's plate +1.68 mV, tap 1's -0.10 mV; (2) C+'s
+    dummy removed: thresholds -4.33 / -6.88 / +2.27 mV at taps 1 / 8 / 15, so tap 1's
+    comes from the doubled tap switches themselves and the dummy holds tap 8; (3) the VIN
+    switch's NMOS and C-'s NMOS dummy 8u (4u): -4.32 / +10.50 / +3.92 mV. A fix needs the
+    injection of C-'s az switches matched on xp over the whole range (a dummy that follows
+    the tap, or the same switch structure on both plates), or smaller tap switches at the
+    ends than at mid-rail; left for the slice's redesign. Not fixed in this issue: the rows stand open in
     signoff/pending (overdrive_ends) and the review (R34, R35).
