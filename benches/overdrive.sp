@@ -1,14 +1,18 @@
 * overdrive: the slice at tap {tap} (8 unless a run moves it: xs8 and q at tap 8, the load
 * slice xd{tap} and qd{tap} elsewhere) decides a 4 mV overdrive of either sign after
-* auto-zero, each after a full-scale opposite cycle (R10: q = 1 above the tap).
+* auto-zero, each after a full-scale conversion on the opposite side and on the same side
+* (R10: q = 1 above the tap).
 * Cycles (T = 4 ns, clk rises at 0.2 ns + nT): three warm-up conversions at VREFN, then
-* VREFN (q = 0), tap + 4 mV (q = 1 expected), VREFP (q = 1), tap - 4 mV (q = 0 expected).
+* VREFN, tap + 4 mV (q = 1), VREFP, tap - 4 mV (q = 0), VREFP, tap + 4 mV (q = 1), VREFN,
+* tap - 4 mV (q = 0): the first two steps follow a full-scale conversion on the opposite
+* side, the last two one on their own side, where the taps' memory of the last conversion
+* narrows the step.
 * VIN ramps from 3.2 to 3.3 ns into a cycle, in cmp at every corner: after the VIN switch
 * has opened and before the next az, so that each sample sees a settled source.
 * A decision is right when q holds the expected value when lat falls and the losing
 * StrongARM output has fallen below 0.1 VDD before then. Edges are counted from the
 * sampling instants (aze falls), never from t = 0, where lat is already high (R20).
-* Prints wrong_decisions (0..2), t_dec_ps (lat rise to q at 50%, worst of the two),
+* Prints wrong_decisions (0..4), t_dec_ps (lat rise to q at 50%, worst of the four),
 * slack_ps (lat fall minus the StrongARM's resolution, worst) and the effective
 * overdrive at each sampling instant, v(vin) less the tap, and at C+'s bottom plate.
 * A run's own tap parameter (a row's `at`, a corner of the crossings) overrides this one.
@@ -22,7 +26,8 @@
 .options method=trap reltol=1e-3
 .include $ROOT/benches/lib/slice_tb.inc
 Vvin vins 0 PWL(0 {vrefn} 15.2n {vrefn} 15.3n {vtap + od} 19.2n {vtap + od} 19.3n {vrefp}
-+ 23.2n {vrefp} 23.3n {vtap - od})
++ 23.2n {vrefp} 23.3n {vtap - od} 27.2n {vtap - od} 27.3n {vrefp} 31.2n {vrefp} 31.3n {vtap + od}
++ 35.2n {vtap + od} 35.3n {vrefn} 39.2n {vrefn} 39.3n {vtap - od})
 Rvin vins vin 50
 .control
 set num_threads=1
@@ -45,80 +50,82 @@ set sa_p = $dut[0].sa_p
 set plate = $dut[0].xp
 echo "overdrive: slice $dut output $qout tap node $tapnode"
 save v($qout) v(lat) v(aze) v($sa_n) v($sa_p) v(vin) v($tapnode) v($plate)
-tran 10p 29.4n
+tran 10p 45.4n
 
-* sampling instants of the +4 mV and -4 mV cycles (aze falls 5 and 7)
-let ts1 = -1
-let ts3 = -1
-meas tran ts1 when v(aze)=$&vhalf fall=5
-meas tran ts3 when v(aze)=$&vhalf fall=7
-
-* the lat pulse that decides each sample, and the decision inside it
-let tlr1 = -1
-let tlf1 = -1
-let tlr3 = -1
-let tlf3 = -1
-meas tran tlr1 when v(lat)=$&vhalf rise=1 from=$&ts1
-meas tran tlf1 when v(lat)=$&vhalf fall=1 from=$&tlr1
-meas tran tlr3 when v(lat)=$&vhalf rise=1 from=$&ts3
-meas tran tlf3 when v(lat)=$&vhalf fall=1 from=$&tlr3
-let tq1 = -1
-let tres1 = -1
-let tq3 = -1
-let tres3 = -1
-meas tran tq1 when v($qout)=$&vhalf rise=1 from=$&tlr1
-meas tran tres1 when v($sa_n)=$&vlow fall=1 from=$&tlr1
-meas tran tq3 when v($qout)=$&vhalf fall=1 from=$&tlr3
-meas tran tres3 when v($sa_p)=$&vlow fall=1 from=$&tlr3
-let q1 = -1
-let q3 = -1
-meas tran q1 find v($qout) at=$&tlf1
-meas tran q3 find v($qout) at=$&tlf3
-
-* effective overdrive at each sampling instant
-let vin1 = -1
-let vtp1 = -1
-let vin3 = -1
-let vtp3 = -1
-meas tran vin1 find v(vin) at=$&ts1
-meas tran vtp1 find v($tapnode) at=$&ts1
-meas tran vin3 find v(vin) at=$&ts3
-meas tran vtp3 find v($tapnode) at=$&ts3
-let vxp1 = -1
-let vxp3 = -1
-meas tran vxp1 find v($plate) at=$&ts1
-meas tran vxp3 find v($plate) at=$&ts3
+* the four judged conversions: sampling instant (aze fall 5, 7, 9, 11), the lat pulse that
+* decides it, the decision inside it and the overdrive at the sampling instant
+let expect = vector(4)
+let expect[0] = 1
+let expect[1] = 0
+let expect[2] = 1
+let expect[3] = 0
+let ok = vector(4)
+let tdec = vector(4)
+let slack = vector(4)
+let odin = vector(4)
+let odplate = vector(4)
+let measured = 1
+let i = 0
+while i lt 4
+  let fall = 5 + 2*i
+  let ts = -1
+  let tlr = -1
+  let tlf = -1
+  let tq = -1
+  let tres = -1
+  let qv = -1
+  let vinv = -1
+  let vtp = -1
+  let vxp = -1
+  meas tran ts when v(aze)=$&vhalf fall=$&fall
+  meas tran tlr when v(lat)=$&vhalf rise=1 from=$&ts
+  meas tran tlf when v(lat)=$&vhalf fall=1 from=$&tlr
+  if expect[i] gt 0
+    meas tran tq when v($qout)=$&vhalf rise=1 from=$&tlr
+    meas tran tres when v($sa_n)=$&vlow fall=1 from=$&tlr
+  else
+    meas tran tq when v($qout)=$&vhalf fall=1 from=$&tlr
+    meas tran tres when v($sa_p)=$&vlow fall=1 from=$&tlr
+  end
+  meas tran qv find v($qout) at=$&tlf
+  meas tran vinv find v(vin) at=$&ts
+  meas tran vtp find v($tapnode) at=$&ts
+  meas tran vxp find v($plate) at=$&ts
+  let qright = (qv gt vhalf)
+  if expect[i] eq 0
+    let qright = (qv gt -0.5) * (qv lt vhalf)
+  end
+  let ok[i] = (ts gt 0) * (tlf gt tlr) * (tlr gt ts) * qright * (tres gt tlr) * (tres lt tlf)
+  let tdec[i] = 1e12*(tq - tlr)
+  let slack[i] = 1e12*(tlf - tres)
+  let odin[i] = 1000*(vinv - vtp)
+  let odplate[i] = 1000*(vxp - vtp)
+  let measured = measured * (vinv gt 0) * (vtp gt 0) * (vxp gt 0)
+  let i = i + 1
+end
 
 * a decision is right only if q is right and the StrongARM resolved inside lat
-let ok1 = (ts1 gt 0) * (tlf1 gt tlr1) * (tlr1 gt ts1) * (q1 gt vhalf) * (tres1 gt tlr1) * (tres1 lt tlf1)
-let ok3 = (ts3 gt 0) * (tlf3 gt tlr3) * (tlr3 gt ts3) * (q3 gt -0.5) * (q3 lt vhalf) * (tres3 gt tlr3) * (tres3 lt tlf3)
-let wrong_decisions = 2 - ok1 - ok3
+let wrong_decisions = 4 - 4*mean(ok)
 let tap = tapc
 print tap
 print wrong_decisions
-if ok1 * ok3 = 1
-  let t_dec_ps = 1e12*(tq1 - tlr1)
-  if tq3 - tlr3 gt tq1 - tlr1
-    let t_dec_ps = 1e12*(tq3 - tlr3)
-  end
-  let slack_ps = 1e12*(tlf1 - tres1)
-  if tlf3 - tres3 lt tlf1 - tres1
-    let slack_ps = 1e12*(tlf3 - tres3)
-  end
+if mean(ok) eq 1
+  let t_dec_ps = vecmax(tdec)
+  let slack_ps = vecmin(slack)
   print t_dec_ps
   print slack_ps
 end
-if (vin1 gt 0) * (vtp1 gt 0) * (vin3 gt 0) * (vtp3 gt 0) = 1
-  let od_pos_mv = 1000*(vin1 - vtp1)
-  let od_neg_mv = 1000*(vin3 - vtp3)
-  print od_pos_mv
-  print od_neg_mv
-end
-if (vxp1 gt 0) * (vtp1 gt 0) * (vxp3 gt 0) * (vtp3 gt 0) = 1
-  let od_pos_plate_mv = 1000*(vxp1 - vtp1)
-  let od_neg_plate_mv = 1000*(vxp3 - vtp3)
-  print od_pos_plate_mv
-  print od_neg_plate_mv
+if measured eq 1
+  let od_pos_mv = odin[0]
+  let od_neg_mv = odin[1]
+  let od_pos_same_mv = odin[2]
+  let od_neg_same_mv = odin[3]
+  let od_pos_plate_mv = odplate[0]
+  let od_neg_plate_mv = odplate[1]
+  let od_pos_same_plate_mv = odplate[2]
+  let od_neg_same_plate_mv = odplate[3]
+  print od_pos_mv od_neg_mv od_pos_same_mv od_neg_same_mv
+  print od_pos_plate_mv od_neg_plate_mv od_pos_same_plate_mv od_neg_same_plate_mv
 end
 .endc
 .end
