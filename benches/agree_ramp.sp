@@ -21,9 +21,9 @@
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vrp vrps 0 {vrefp}
-Rrp vrps vrefp 5
+Rrp vrps vrefp 1
 Vrn vrns 0 {vrefn}
-Rrn vrns vrefn 5
+Rrn vrns vrefn 1
 Vbs bsup 0 {vdd}
 Ibias bsup ibias {ibias}
 Vck clks 0 PULSE(0 {vdd} 0.2n 50p 50p {tclk/2 - 50p} {tclk})

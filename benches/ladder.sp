@@ -2,12 +2,12 @@
 * error budget: rppd mismatch). Segment k sits in slice k, from tap k-1 to tap k (tap 0 is
 * VREFN); segment 16 from tap 15 to VREFP. The taps carry no DC load in the converter.
 * tap_mv_K: tap K less its place on the straight line between the ladder's two ends, so
-* that the 5 ohm reference resistance and a common sheet resistance drop out; with mismatch
+* that the 1 ohm reference resistance and a common sheet resistance drop out; with mismatch
 * samples its spread is the mismatch figure. Schematic figures.
 Vrp vrps 0 {vrefp}
-Rrp vrps vrefp 5
+Rrp vrps vrefp 1
 Vrn vrns 0 {vrefn}
-Rrn vrns vrefn 5
+Rrn vrns vrefn 1
 Vss vss 0 0
 X1 vrefn t1 vss ladder_seg
 X2 t1 t2 vss ladder_seg

@@ -4,16 +4,16 @@
 * outputs). The load slices share VIN, vgate, the phases, the bias tree and the ladder
 * with xs8, so the charge that they push into VIN and their taps is the converter's own
 * (the earlier reduced load slices drew three times a real slice's current from VIN
-* during auto-zero). Bench sources: supply, references through 5 ohm, the 50 uA bias
+* during auto-zero). Bench sources: supply, references through 1 ohm, the 50 uA bias
 * current, the 250 MHz clock through 50 ohm with 50 ps edges (rising at 0.2 ns). The
 * including deck drives node vin through its own 50 ohm source.
 .param tclk = {1/fclk}
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vrp vrps 0 {vrefp}
-Rrp vrps vrefp 5
+Rrp vrps vrefp 1
 Vrn vrns 0 {vrefn}
-Rrn vrns vrefn 5
+Rrn vrns vrefn 1
 Vbs bsup 0 {vdd}
 Ibias bsup ibias {ibias}
 Vck clks 0 PULSE(0 {vdd} 0.2n 50p 50p {tclk/2 - 50p} {tclk})
