@@ -21,10 +21,10 @@ C {sg13g2_pr/rppd.sym} 360 0 0 0 {name=R4 w=5.9u l=2u b=0 m=1 model=rppd body=vs
 C {devices/lab_pin.sym} 360 -30 0 1 {name=p16 lab=hi}
 C {devices/lab_pin.sym} 360 30 0 1 {name=p17 lab=lo}
 T {four rppd 5.9u x 2u bars in parallel, b=0: 100 ohm each (typ), 25 ohm the segment.
-Every conversion each input capacitor's bottom plate dumps the last VIN into its tap
-and the preamp's gates restore through C- in az; with 100 ohm segments the ladder's
-slowest mode (R C N^2 / pi^2, about 2 ns) left tap 8 up to 10 mV off at the next
-sampling instant, 25 ohm leaves under 2 mV. Four bars also halve the segment mismatch.
+Every conversion the input capacitors' bottom plates move between VIN and the taps and
+push charge into the ladder; the ladder's slowest mode, R C N^2 / pi^2 = 0.3 ns with the
+0.5 pF decoupling, brings tap 8 back within 2 mV of its DC value by the next sampling
+instant after a full-scale conversion. Four bars also halve the segment mismatch.
 Bars, not m=4, so that each draws its own mismatch. Body on vss.} 40 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 160 0 0 {name=C1 w=18.2u l=18.2u m=1 model=cap_cmim spiceprefix=X}
 C {devices/lab_pin.sym} 0 130 0 1 {name=p3 lab=hi}

@@ -407,3 +407,43 @@ Each design failure met, its cause and its fix (or its state where the fix is st
     the tap, or the same switch structure on both plates), or smaller tap switches at the
     ends than at mid-rail; left for the slice's redesign. Not fixed in this issue: the rows stand open in
     signoff/pending (overdrive_ends) and the review (R34, R35).
+35. **Tap 8 decided a 4 mV step wrong after a full-scale conversion on the same side.**
+    The overdrive bench judged each step only after a full-scale conversion on the
+    opposite side, where the taps' memory of the last conversion widens the step. Judged
+    in both orders (four decisions, 4cfdab8), tap 8 on the extracted slice decided 2
+    wrong at tt and 1 at ff_hot, and the schematic 2 wrong at each of tt, ss_cold and
+    ff_hot (`signoff sim`, overdrive). Cause: every conversion the fifteen C+ plates move
+    from VIN to their taps at the start of cmp, and in az the preamp gates are restored
+    through C-, so each conversion pushes charge of the last input's sign into all taps at
+    once; the ladder's slowest mode (100 ohm segments, 0.5 pF a tap, about 1.3 ns, 2.3 ns
+    as read off the tap's decay at tt) had not recovered by the next sampling instant.
+    Scratch copies of the overdrive deck at tt (schematic), tap 8 at the four judged
+    sampling instants from its DC value: 100 ohm segments -7.2 / +9.5 / +9.6 / -5.8 mV,
+    50 ohm -1.6 / +3.7 / +3.6 / -1.6, 33 ohm -0.9 / +2.1 / +2.0 / -0.9, 25 ohm -0.66 /
+    +1.39 / +1.31 / -0.68; halving the decoupling as well (25 ohm, 0.25 pF) gave -0.66 /
+    +1.15; the references' source resistance (5 or 1 ohm) moved none of them. Fix
+    (f86bc5c): each segment is four 5.9 x 2 um rppd bars in parallel, 25 ohm, 400 ohm in
+    all, 1.25 mA from the references (0.62 mW). With 25 ohm segments a 5 ohm reference
+    would move the end taps about 5 mV (tap 1 read 4.5 mV off), so the benches drive the
+    references through 1 ohm, which keeps the ends near 1 mV as 5 ohm did with the
+    1.6 kOhm ladder; the datasheet gives the condition. Result, schematic (scratch runs on
+    the circuit of f86bc5c): all four right at tap 8 at tt, ss_cold and ff_hot (latch slack
+    433, 152, 531 ps); at taps 1 and 15 all right at tt and ff_hot and one wrong at each
+    at ss_cold (two before), the ends' own fault (item 34). Extracted slice (`signoff sim
+    signoff/slice.toml overdrive` at f86bc5c): all four right at tt and ff_hot (slack 405
+    and 514 ps), one wrong at ss_cold: the +4 mV step after a VREFN conversion, C+'s plate
+    1.01 mV above the tap at the sampling instant, and the StrongARM resolves only in the
+    next lat. Tap 8 now sits -0.5 to +2.0 mV from its DC value at the judged sampling
+    instants. What is left at ss_cold is the auto-zero loop's own memory: the preamp gates
+    differ by 4.3 mV at the sampling instant between the step after VREFN and the step
+    after VREFP (the gates start each az at alpha times the change of VIN and have not
+    settled), and the preamp's drive at the start of lat is +0.98 mV against -2.01 mV for
+    the same step after VREFP. Attempts at ss_cold on the extraction, each a scratch run
+    of the overdrive deck, each one wrong: (1) the 25 ohm ladder above; (2) the feedback
+    switch's PMOS 4u with a 2u dummy (2u and 1u): the same step wrong, the static offset
+    moved by +2.5 mV at the plate; (3) 3u with a 1.5u dummy: the same step wrong (plate
+    +2.44 mV). A fourth, exploratory run closed the feedback of the slice under test from
+    the fall of lat (an ideal pulse in the scratch deck only), so that the gates reset
+    with C+ on its tap before az: still one wrong. The row stands in signoff/pending at
+    ss_cold; the fix needs the auto-zero loop settled within about 0.5 mV after a
+    full-scale step at ss_cold.
