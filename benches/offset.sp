@@ -82,9 +82,10 @@ let tlrk = vector(10)*0
 * The operating point at t = 0 (lat high, fifteen StrongARMs regenerating from their
 * initial conditions) is ill-conditioned at ss_cold with mismatch, and which seeds fail
 * moves with gmin: of seeds 1 to 30, 24 with 1e-11 S; 2, 3, 4, 6, 8, 10 and 28 with
-* 1e-10 S; never one seed with both. A failed operating point leaves no az edge (meas
-* reads 0), and the transient is then run once more from the start with gmin 1e-10; a
-* seed that fails both fails the bench below.
+* 1e-10 S; 4, 23 and 25 with 1e-12 S; 29 with both 1e-11 and 1e-10 S (25 ohm ladder
+* segments). A failed operating point leaves no az edge (meas reads 0), and the
+* transient is then run once more from the start with gmin 1e-10, and again with
+* 1e-12; a seed that fails all three fails the bench below.
 stop when time = 1.6n
 tran 5p $&tend 0 10p
 let taz1 = -1
@@ -93,6 +94,15 @@ if taz1 le 0
   echo "offset: no operating point with gmin 1e-11, run again with gmin 1e-10"
   delete all
   option gmin=1e-10
+  stop when time = 1.6n
+  tran 5p $&tend 0 10p
+  let taz1 = -1
+  meas tran taz1 when v(az)=$&vhalf rise=1
+end
+if taz1 le 0
+  echo "offset: no operating point with gmin 1e-10, run again with gmin 1e-12"
+  delete all
+  option gmin=1e-12
   stop when time = 1.6n
   tran 5p $&tend 0 10p
   let taz1 = -1
