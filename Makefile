@@ -18,6 +18,7 @@
 #   make logic                    the encoder's self-checking bench and reset test in Icarus
 #   make offset                   residual offset on the schematic slice, 30 seeds a corner
 #   make agree-tt                 the agree bench at tt, kept for the datasheet's plots
+#   make agree-fine               model against transistors at each code edge to 1/64 LSB, three corners
 #   make sndr-sweep               model SNDR against input frequency at tt, ss_cold, ff_hot
 #   make plots                    the datasheet's plots from those three runs (gnuplot)
 #   make budget-dev               latch-offset, clkgen-timing, bootstrap-level, ladder-settling
@@ -328,7 +329,7 @@ crossings: netlists
 	done; exit $$status
 
 # ---- model, logic, flow and the datasheet's runs (outside CI; results recorded) ----
-.PHONY: offset agree-tt sndr-sweep flow logic plots
+.PHONY: offset agree-tt agree-fine sndr-sweep flow logic plots
 
 # the commit that a run starts from, kept beside its folder (signoff sim empties the
 # folder) for the datasheet's plots
@@ -343,6 +344,23 @@ offset: netlists
 agree-tt: netlists cosim
 	@$(call stamp,build/budget/agree_tt)
 	signoff sim signoff/flash.toml agree --corner tt --out build/budget/agree_tt
+
+# Each transistor edge in a window of 1/64 LSB a conversion about its edge on agree's
+# coarse ramp, against the model's ramp of 1/64 LSB; one corner at a time (three ngspice
+# runs at once in each). A corner whose log lacks either figure fails the target.
+agree-fine: netlists cosim
+	@mkdir -p build/budget
+	@status=0; for c in $(BUDGET_CORNERS); do \
+	  out=build/budget/agree_fine_$$c; log=$$out/spec/agree_fine/$$c/command.log; \
+	  $(call stamp,$$out); \
+	  signoff sim signoff/flash.toml agree_fine --corner $$c --out $$out > $$out.log 2>&1 || status=1; \
+	  grep -h '^agree_fine:' $$log 2>/dev/null; \
+	  for f in max_edge_err_fine_lsb ramp_step_fine_lsb edge_band_fine_lsb; do \
+	    v=$$(awk -v f=$$f '$$1 == f && $$2 == "=" {v = $$3} END {print v}' $$log 2>/dev/null); \
+	    if [ -n "$$v" ]; then echo "agree_fine $$c: $$f = $$v ($$out)"; \
+	    else echo "agree_fine $$c: $$f not printed, see $$out.log: FAIL"; status=1; fi; \
+	  done; \
+	done; exit $$status
 
 sndr-sweep: netlists
 	@mkdir -p build/budget

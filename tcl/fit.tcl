@@ -307,15 +307,25 @@ proc fit::spiceinit {folder} {
     close $channel
 }
 
-# Runs every deck side by side, one ngspice thread each, and fails if any fails.
-proc fit::simulate {folder runs} {
-    set channels {}
+# Runs the decks side by side, one ngspice thread each, all at once or at most JOBS at a
+# time (in order), and fails if any fails.
+proc fit::simulate {folder runs {jobs 0}} {
+    set waiting {}
     foreach {name deck substitutions} $runs {
         compose $deck [file join $folder $name.sp] $substitutions
-        lappend channels $name [open "|sh -c {cd '$folder' && ngspice -b $name.sp > $name.log 2>&1; echo \$?}" r]
+        lappend waiting $name
     }
+    set channels {}
     set failed {}
-    foreach {name channel} $channels {
+    while {[llength $waiting] || [llength $channels]} {
+        if {[llength $waiting] && ($jobs < 1 || [llength $channels] < $jobs)} {
+            set name [lindex $waiting 0]
+            set waiting [lrange $waiting 1 end]
+            lappend channels [list $name [open "|sh -c {cd '$folder' && ngspice -b $name.sp > $name.log 2>&1; echo \$?}" r]]
+            continue
+        }
+        lassign [lindex $channels 0] name channel
+        set channels [lrange $channels 1 end]
         set status [string trim [read $channel]]
         close $channel
         if {$status ne "0"} {
@@ -327,7 +337,7 @@ proc fit::simulate {folder runs} {
     }
 }
 
-proc fit::run {folder} {
+proc fit::run {folder {jobs 0}} {
     variable offset_taps
     variable latch_res
     global env
@@ -344,7 +354,7 @@ proc fit::run {folder} {
     foreach tap $offset_taps {
         lappend runs fit_offset$tap benches/offset.sp [list ".param tap = 8" ".param tap = $tap"]
     }
-    simulate $folder $runs
+    simulate $folder $runs $jobs
 
     set params [dict create fclk $env(SIGNOFF_FCLK) vrefp $env(SIGNOFF_VREFP) \
         vrefn $env(SIGNOFF_VREFN) latch_res $latch_res]

@@ -1,4 +1,7 @@
-* fit ladder: the converter's ladder taps at DC (flash4 with the clock held low)
+* fit ladder: the converter's ladder taps at DC (flash4 with the clock held high)
+* With the clock high every slice sits in auto-zero with its StrongARM in precharge, so
+* the operating point has one solution; held low, fifteen StrongARMs regenerate and the
+* operating point does not converge at tt and ss_cold.
 .include $ROOT/spice/flash4.spice
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -8,7 +11,7 @@ Vrn vrns 0 {vrefn}
 Rrn vrns vrefn 1
 Vbs bsup 0 {vdd}
 Ibias bsup ibias {ibias}
-Vck clk 0 0
+Vck clk 0 {vdd}
 Vvin vins 0 {(vrefp + vrefn)/2}
 Rvin vins vin 50
 Xadc vin vrefp vrefn ibias clk q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 clkd vdd vss flash4
