@@ -367,14 +367,10 @@ a955683, named in each state; schematic unless marked).
      - every tap and C+'s plate within 1 mV of their final values after a
        full-scale step.
      - ``make kickback`` at taps 1, 8, 15, three corners
-     - open: tap 8 9.45, 11.38, 7.99 mV from its DC value at the sampling instant,
-       C+'s plate 1.63, 5.17, 1.34 mV, VIN 1.42, 3.38, 0.71 mV (``make kickback`` at
-       33f4ae8; the doubled tap switches added 2 to 3 mV at the tap); tap 8 7.87, 7.44,
-       7.64 mV with VIN alternating full scale (``make ladder-settling``). With the
-       full-scale conversion on the same side as the step, a scratch copy of
-       ``overdrive`` decides both +/-4 mV steps at tap 8 wrong at every corner, and
-       did before the switches were doubled (Design failures, item 34); halving the
-       taps' decoupling only took tap 8 from 11.38 to 7.92 mV at ss_cold
+     - taps mended, 25 ohm segments: tap 8 1.39, 1.79, 0.73 mV (``make kickback``
+       at 2a6ee81); C+'s plate still 1.65 to 5.02 mV; the extracted slice decides
+       one step wrong at ss_cold, the auto-zero loop's memory (Design failures,
+       item 35)
    * - R35
      - overdrive_ends: tap 1 wrong after VREFP at tt and ss_cold, tap 15 late at
        ss_cold.
