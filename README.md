@@ -2,19 +2,24 @@
 
 hadal-flash is a 4-bit, 250 MS/s flash ADC channel on IHP SG13G2 at 1.2 V, for the
 adaptive equaliser of an optical-link receiver. Input 0.35 to 0.85 V single-ended through
-50 ohm (1 LSB = 31.25 mV), supply 1.14 to 1.26 V, -40 to 105 C. Each of its 15 comparators
+50 ohm (1 LSB = 31.25 mV), references 0.85 and 0.35 V from 1 ohm or less (the 400 ohm
+ladder draws 1.25 mA), clock 250 MHz at 50 % duty, supply 1.14 to 1.26 V, -40 to 105 C. Each of its 15 comparators
 is auto-zeroed once per conversion by input offset storage: its input capacitors hold the
 preamplifier's offset and are the sample-and-hold.
 
 The whole converter runs on transistors and converts the staircase right at every corner.
-The comparators at taps 1, 8 and 15 decide a 4 mV overdrive right after a full-scale
-conversion at every corner (rows overdrive_4mv and overdrive_ends, schematic with the
-drawn slice's wire loads). A
-real-number model fitted from the transistors at each corner gives an SNDR of 25.48 dB or
-more near fs/10 and agrees with the transistors on every code edge within one ramp step
-(1/8 LSB); the encoder passes its self-checking bench and reset test and goes through the
-stock OpenROAD flow with no violation and positive slack. The residual offset is met at tt
-and still open at ss_cold and ff_hot (see the table below and `signoff/pending`).
+The comparator at tap 8 decides a 4 mV step of either sign right after a full-scale
+conversion on either side, at every corner on the schematic and at tt and ff_hot on the
+drawn slice's extraction; at ss_cold the extracted slice decides the +4 mV step after a
+VREFN conversion wrong (row overdrive_4mv, pending). The comparators at taps 1 and 15
+decide all four steps right at tt and ff_hot and one wrong each at ss_cold (row
+overdrive_ends, pending). A real-number model fitted from the transistors at each corner
+gives an SNDR of SNDR_MIN or more near fs/10 and agrees with the transistors on every code
+edge within the specification's 0.3 LSB (AGREE_SUMMARY); the encoder passes its
+self-checking bench and reset test and goes through the stock OpenROAD flow with no
+violation and positive slack. The residual offset on the schematic is within its 8 mV at
+every corner; on the extraction it has no bench yet (see the table below and
+`signoff/pending`).
 
 ## Block diagram
 
@@ -37,7 +42,8 @@ device within the kit's 1.6 V rating) with NMOS and PMOS dummies on C-'s bottom 
 tap switches of two tgates each (C+'s in cmp, C-'s in az and in cmp) with a dummy of
 C-'s az switches on C+'s bottom plate, PMOS feedback switches with gate-side dummies, `preamp` (NMOS pair, rppd loads, PMOS bleeds, and
 common-mode feedback through the tail that settles auto-zero after a full-scale cycle),
-`strongarm`, `srlatch` and its ladder segment. Leaf cells are xschem schematics in
+`strongarm`, `srlatch` and its ladder segment (four rppd bars in parallel, 25 ohm, with
+0.5 pF of cap_cmim on its tap). Leaf cells are xschem schematics in
 `xschem/`; `slice` and `flash4` are hand-written SPICE in `spice/`; the encoder is in `rtl/`.
 
 ## Results
@@ -46,7 +52,7 @@ The datasheet (`doc/datasheet.md`) gives the results for users of the IP, with i
 The table below is the designers' view. Transistor figures are schematic figures, with the
 slice's wire estimates set to the drawn slice's extracted totals (the converter's benches
 still simulate the schematic slice), from the `signoff run` of CI on a clean clone at
-commit 961c64c, unless the run column says otherwise. Model figures come
+commit CI_COMMIT, unless the run column says otherwise. Model figures come
 from `flash4_model` with the parameters fitted at each corner in the same run. Corners:
 tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, wcs passives), ff_hot (ff, 1.26 V, 105 C,
 bcs passives).
@@ -54,32 +60,35 @@ bcs passives).
 | figure | tt | ss_cold | ff_hot | limit | met | run |
 |---|---|---|---|---|---|---|
 | staircase, wrong codes of 64 | 0 | 0 | 0 | 0 | met | `staircase` |
-| power | 5.85 mW | 5.19 mW | 6.50 mW | 9 mW at tt | met (tt) | `staircase` |
-| wrong decisions on +/-4 mV after a full-scale cycle, tap 8 | 0 | 0 | 0 | 0 | met; extracted: met | `overdrive` (extracted: signoff/slice.toml, latch slack 459, 241, 551 ps) |
+| power | POWER_TT | POWER_SS | POWER_FF | 9 mW at tt | met (tt) | `staircase` |
+| wrong decisions on +/-4 mV at tap 8, each sign after a full-scale conversion on the opposite and on the same side (4 decisions) | 0 | 0 | 0 | 0 | met; extracted: met / pending (1 wrong) / met | `overdrive`; extracted: `signoff sim signoff/slice.toml overdrive` at f86bc5c, latch slack 405 and 514 ps at tt and ff_hot; at ss_cold the +4 mV step after VREFN is not resolved within lat (Design failures, item 35) |
 | the same at taps 1 and 15 | 0 | 1 at tap 1, 1 at tap 15 | 0 | 0 | met / pending / met | `overdrive` (row overdrive_ends; Design failures, item 34) |
-| latch slack at +/-4 mV, tap 8 (lat fall less resolution) | 481 ps | 319 ps | 563 ps | | | `overdrive` |
-| devices past their rating after the operating point | 0 | 0 | 0 | 0 | met | `soa` (row soa_devices; vgate at most 1.41, 1.37, 1.45 V) |
-| auto-zero loop phase margin | 85.2 deg | 79.8 deg | 88.0 deg | 60 deg | met | `az_loop` |
-| preamp gain at the start of lat | 8.04 | 7.13 | 6.86 | 6 (aim 7) | met | `az_op` |
-| the same at ff_hot with 1.14 V | | | 6.36 | 6 (aim 7) | met | `az_op` (row preamp_gain_low_supply) |
-| tail Vds minus Vdsat | 135 mV | 90 mV | 183 mV | 0 | met | `az_op` |
-| input divider alpha | 0.54 | 0.46 | 0.53 | aim 0.75 | missed | `az_op` |
-| preamp settling at lat, input-referred | -0.11 mV | -1.36 mV | +0.12 mV | aim 1 mV | met / pending / met | `az_op` |
-| residual offset, abs(mean) + 3 sigma, 30 seeds | 4.49 mV | 5.78 mV | 6.06 mV | 8 mV (aim 5) | met / pending / pending (aim) | `make offset` at 33f4ae8 (tt, ff_hot) and a955683 (ss_cold): mean 0.41, 0.75, 0.68 mV; sigma 1.36, 1.67, 1.79 mV; all 90 seeds valid; the row is judged on the extraction, which has no offset bench yet |
-| no-mismatch residual, tap 8 (taps 1 and 15) | -0.34 mV (-1.19, +2.08) | +0.95 mV (-4.30, +4.00) | -0.36 mV (-0.37, +1.57) | aim +/-1 mV | met at tap 8; pending at the ends | `offset` with no mismatch, `make crossings` at a955683 |
+| latch slack at +/-4 mV, tap 8 (lat fall less resolution), worst of four | SLACK_TT | SLACK_SS | SLACK_FF | | | `overdrive` |
+| devices past their rating after the operating point | 0 | 0 | 0 | 0 | met | `soa` (row soa_devices) |
+| auto-zero loop phase margin | PM_TT | PM_SS | PM_FF | 60 deg | met | `az_loop` |
+| preamp gain at the start of lat | GAIN_TT | GAIN_SS | GAIN_FF | 6 (aim 7) | met | `az_op` |
+| the same at ff_hot with 1.14 V | | | GAIN_LOW | 6 (aim 7) | met | `az_op` (row preamp_gain_low_supply) |
+| tail Vds minus Vdsat | TAIL_TT | TAIL_SS | TAIL_FF | 0 | met | `az_op` |
+| input divider alpha | ALPHA_TT | ALPHA_SS | ALPHA_FF | aim 0.75 | missed | `az_op` |
+| preamp settling at lat, input-referred | SETTLE_TT | SETTLE_SS | SETTLE_FF | aim 1 mV | SETTLE_MET | `az_op` |
+| residual offset, abs(mean) + 3 sigma, 30 seeds | 4.66 mV | 6.71 mV | 7.08 mV | 8 mV (aim 5) | met / pending (aim) / pending (aim) | `make offset` at 2a6ee81 (tt, ff_hot) and e24f5aa (ss_cold, whose deck only adds a third try of a failed operating point): mean 0.10, 1.46, 0.11 mV; sigma 1.52, 1.75, 2.32 mV; all 90 seeds valid; the row is judged on the extraction, which has no offset bench yet |
+| tap 8 at the sampling instant after a full-scale conversion, from its DC value | 1.39 mV | 1.79 mV | 0.73 mV | aim 1 mV (R34) | pending (aim) | `make kickback` at 2a6ee81 |
+| no-mismatch residual, tap 8 (taps 1 and 15) | -0.34 mV (-1.19, +2.08) | +0.95 mV (-4.30, +4.00) | -0.36 mV (-0.37, +1.57) | aim +/-1 mV | met at tap 8; pending at the ends | `offset` with no mismatch, `make crossings` at a955683 (the 100 ohm ladder) |
 | encoder through d_cosim, 52 known vectors with bubbles | 0 mismatches | | | 0 | met | `make enc-vectors` (Verilator) |
-| SNDR near fs/10, -0.5 dBFS, worst of five offset seeds | 25.58 dB | 25.30 dB | 25.64 dB | 23 dB | met | `model` (model) |
-| SNDR near fs/2 (stretch) | 25.38 dB | 24.92 dB | 25.49 dB | 22 dB | met | `model` (model) |
-| model against transistors, largest code-edge difference | 0.125 LSB | 0.25 LSB | 0.125 LSB | 0.3 LSB | met | `agree` (ramp of 1/8 LSB a conversion) |
+| SNDR near fs/10, -0.5 dBFS, worst of five offset seeds | SNDR10_TT | SNDR10_SS | SNDR10_FF | 23 dB | met | `model` (model) |
+| SNDR near fs/2 (stretch) | SNDR2_TT | SNDR2_SS | SNDR2_FF | 22 dB | met | `model` (model) |
+| model against transistors, largest code-edge difference, ramp of 1/8 LSB a conversion | AGREE_TT | AGREE_SS | AGREE_FF | 0.3 LSB | met | `agree` (each level read to 1/16 LSB, so the difference to 1/8 LSB) |
+| the same, each transistor edge in a window of 1/64 LSB a conversion | FINE_TT | FINE_SS | FINE_FF | 0.3 LSB | FINE_MET | `make agree-fine` at 0f63775 |
 | encoder bench in Icarus, failed checks of 2001 | 0 | | | 0 | met | `logic` |
 | output bits unknown in reset | 0 | | | 0 | met | `logic` |
 | encoder layout, violations after routing | 0 | | | 0 | met | `flow` (stock OpenROAD flow) |
-| encoder layout, worst setup and hold slack, slow and fast corners, 5% derate | 0.425 ns, 0.271 ns | | | 0 | met | `flow` |
+| encoder layout, worst setup and hold slack, slow and fast corners, 5% derate | SETUP, HOLD | | | 0 | met | `flow` |
 
 In the met column, met is within the limit; missed is outside an aim that
 `signoff/pending` does not list; pending is outside the limit, or not yet judged, and
 listed in `signoff/pending` with its reason: the residual offset under
-slice:spec:residual_offset, the ends' overdrive at ss_cold under
+slice:spec:residual_offset, the extracted slice's overdrive at ss_cold under
+slice:spec:overdrive_4mv, the ends' overdrive at ss_cold under
 flash:spec:overdrive_ends, and the preamp's settling, the kickback and the no-mismatch
 residual under r16_aims. Where the corners differ, the words are for tt / ss_cold /
 ff_hot. A row with no limit has no word.
@@ -87,36 +96,38 @@ ff_hot. A row with no limit has no word.
 Rows kept from the crossings (`make crossings`, schematic): preamp_gain_low_supply, the
 gain at ff_hot with 1.14 V, met; and overdrive_ends, the slice at taps 1 and 15, met at tt
 and ff_hot and missed at ss_cold since the tap switches were doubled (Design failures,
-item 34). The crossings and the error budget's benches ran again on the circuit of
-33f4ae8 and are recorded in `doc/crossings.md` and `doc/error-budget.md`.
+item 34). The crossings ran on the circuit of a955683 (the 100 ohm ladder) and are
+recorded in `doc/crossings.md`; the error budget's kickback, ladder-settling and offset
+lines ran again on the 25 ohm ladder (`doc/error-budget.md`).
 
 ## Layout
 
 The comparator slice is drawn in Magic Tcl (`layout/`, one block a file, the kit's device
 generators and the kit's KLayout PCells for the resistors; `make layout`), 84.2 x 21.64 um
-(1822 um2), one ladder pitch tall so that 15 slices stack tap to tap. Each tap switch is
-two tgates, the second in a row flipped above the first (the rows share their n-well and
-vdd rail), and C+'s dummy of C-'s az switches sits beside C+'s switch; on the extraction
-(capacitance only) the bottom plates carry xp 17.6 and xn 21.4 fF. From `signoff run
-signoff/slice.toml`: zero DRC errors, LVS matched, and the planted layout fault (a missing
-via on a StrongARM output) caught by LVS. On its extraction (capacitance only) the
-overdrive row, overdrive_4mv, is met at tt, ss_cold and ff_hot (0 wrong decisions, latch
-slack 459, 241 and 551 ps; `signoff run signoff/slice.toml` at a955683). The extracted
-residual offset has no bench yet: the slice is drawn again, with the converter on its
-extraction, in the next issue. The converter's benches above therefore still simulate
-the schematic slice, with its wire estimates set to the drawing's extracted totals
-(Design failures, item 24; Design review, R27 and R37).
+(1822 um2), one ladder pitch tall so that 15 slices stack tap to tap. Its ladder segment
+is four rppd bars stacked in the strip at the left edge, their ends joined on Metal3.
+Each tap switch is two tgates, the second in a row flipped above the first (the rows
+share their n-well and vdd rail), and C+'s dummy of C-'s az switches sits beside C+'s
+switch. From `signoff run signoff/slice.toml`: zero DRC errors, LVS matched, and the
+planted layout fault (a missing via on a StrongARM output) caught by LVS. On its
+extraction (capacitance only) the overdrive row, overdrive_4mv, is met at tt and ff_hot
+(all four decisions right, latch slack 405 and 514 ps) and missed at ss_cold, where the
++4 mV step after a VREFN conversion is not resolved within lat (`signoff sim
+signoff/slice.toml overdrive` at f86bc5c). The extracted residual offset has no bench
+yet, so the converter's benches above still simulate the schematic slice, with its wire
+estimates set to the drawing's extracted totals (Design failures, item 24; Design
+review, R27 and R37).
 
 ![slice layout](doc/slice_layout.png)
 
 Every open row, with its reason, is in `signoff/pending`. The residual offset on the
-schematic is 4.49, 5.78 and 6.06 mV at tt, ss_cold and ff_hot (`make offset` at 33f4ae8
-and a955683): within the row's 8 mV, over this round's 5 mV aim at ss_cold and ff_hot.
-At lat the preamplifier passes only 3.3 to 4.4 times the input to the latch (alpha 0.46
-to 0.54), so the latch's own offset sets most of what is left (Design failures, item 31;
-Design review, R31 and R32). The taps carry 8 to 11 mV of the last conversion at the
-sampling instant (R34): the overdrive bench's order hides it, the other order does not
-(Design failures, item 34).
+schematic is 4.66, 6.71 and 7.08 mV at tt, ss_cold and ff_hot (`make offset`): within
+the row's 8 mV, over the 5 mV aim at ss_cold and ff_hot. At lat the preamplifier passes
+only 3.3 to 4.4 times the input to the latch (alpha 0.46 to 0.54), so the latch's own
+offset sets most of what is left (Design failures, item 31; Design review, R31 and R32).
+The taps come back within 2 mV of their DC values by the sampling instant after a
+full-scale conversion; at ss_cold the auto-zero loop itself still carries the last input
+into the next threshold, by about 2.7 mV referred to VIN (Design failures, item 35).
 
 Budget benches outside CI (`make budget`, `make budget-dev`, `make offset-open`, `make
 kickback`) and the crossings (`make crossings`) run through `signoff sim`; their figures
@@ -160,14 +171,14 @@ compared with the ideal truncating code of VIN's source level at that sampling i
 floor((VIN - VREFN) / LSB), which is k. code_errors is 64 less the conversions whose code
 is right, so a conversion that could not be measured counts as wrong. power_mw is the mean,
 from the first conversion's sampling instant to the 64th's, of the power that the VDD
-source, the VREFP and VREFN sources (at the source, so their 5 ohm is included) and the
+source, the VREFP and VREFN sources (at the source, so their 1 ohm is included) and the
 bias source's supply deliver; the clock and VIN sources and the co-simulated encoder are
 not counted.
 
 The project's own tests (the d_cosim vector deck, the known-answer cases of the loop-gain
 and knee measurements, and the tcltest suite of the measurement code, the fit, the ramp
-reader and the flow's report reader), ending in the count of passed and failed tests (81
-tcltest cases passed, 0 failed, in CI at 961c64c):
+reader and the flow's report reader), ending in the count of passed and failed tests (95
+tcltest cases passed, 0 failed, in CI at CI_COMMIT):
 
     make test
 
@@ -180,7 +191,8 @@ CI runs both, as `make check`, from `.ci/run`, which first checks the tools, the
 the flow.
 
 Outside CI: `make flow` (the encoder through the stock flow), `make logic`, `make
-agree-tt`, `make sndr-sweep`, `make offset` (30 seeds a corner) and `make plots` (the
+agree-tt`, `make agree-fine` (the model's agreement read to 1/64 LSB, about 30 minutes a
+corner on three cores), `make sndr-sweep`, `make offset` (30 seeds a corner) and `make plots` (the
 datasheet's plots from those runs, with gnuplot, which the script installs from Debian's
 packages when it is missing).
 

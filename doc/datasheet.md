@@ -31,10 +31,10 @@ truncates: code k spans k to k + 1 LSB above VREFN.
 | pin | direction | description |
 |---|---|---|
 | VIN | analog in | input, 0.35 to 0.85 V, from a 50 ohm source |
-| VREFP | analog in | top reference, 0.85 V (about 0.3 mA through the ladder) |
-| VREFN | analog in | bottom reference, 0.35 V |
+| VREFP | analog in | top reference, 0.85 V (1.25 mA through the 400 ohm ladder), from 1 ohm or less |
+| VREFN | analog in | bottom reference, 0.35 V (sinks the ladder's 1.25 mA), from 1 ohm or less |
 | IBIAS | analog in | bias current, 50 uA into the pin |
-| CLK | digital in | conversion clock, 250 MHz, rail to rail |
+| CLK | digital in | conversion clock, 250 MHz, 50 % duty, rail to rail |
 | RST_N | digital in | encoder reset, asynchronous, active low |
 | D[3:0] | digital out | output code, registered on clkd |
 | VDD | supply | 1.2 V nominal |
@@ -49,8 +49,10 @@ truncates: code k spans k to k + 1 LSB above VREFN.
 | input range | 0.35 | | 0.85 | V |
 | source impedance | | 50 | | ohm |
 | VREFP, VREFN | | 0.85, 0.35 | | V |
+| reference source resistance | | | 1 | ohm |
 | IBIAS | | 50 | | uA |
 | clock | | 250 | | MHz |
+| clock duty cycle | | 50 | | % |
 | LSB | | 31.25 | | mV |
 
 ## Timing
@@ -62,6 +64,13 @@ of aze, when the preamp's feedback opens and the charge on C+ and C- is frozen. 
 thermometer code is valid on the SR latches shortly after lat rises, and the encoder
 registers it on the next clkd rise. Sample n is on D from the second clkd rise after its
 sampling instant, one exact latency in the RTL, the model, the benches and this sheet.
+
+The clock generator times lat from the clock's high time, so the latch phase shrinks as
+the high time grows: at ss_cold the slice at tap 8 (extracted, in the converter's column)
+gets a 255 ps lat from a 55 % clock and decides three of the overdrive bench's four 4 mV
+steps wrong, and a 60 % clock leaves it no latch strobe at all (scratch copies of the
+`overdrive` deck with the clock's high time changed, on the circuit of f86bc5c). Every
+figure of this sheet was run with a 50 % clock.
 
 ![phases](phases.png)
 
@@ -87,27 +96,33 @@ made it. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, wcs passives), f
 |---|---|---|---|---|---|
 | wrong codes on a 64-conversion mid-code staircase | 0 | 0 | 0 | 0 | schematic, `staircase`, CI at 961c64c |
 | power (supply, references, bias) | 5.85 mW | 5.19 mW | 6.50 mW | 9 mW at tt | schematic, `staircase`, CI at 961c64c |
-| wrong decisions on +/-4 mV after a full-scale cycle, slice at tap 8 | 0 | 0 | 0 | 0 | schematic and extracted slice, `overdrive`, CI at 961c64c |
-| the same at taps 1 and 15 | 0 | 1 at tap 1, 1 at tap 15 | 0 | 0 (open at ss_cold) | schematic, `overdrive` at taps 1 and 15, CI at 961c64c |
+| wrong decisions on +/-4 mV at tap 8, each sign after a full-scale conversion on the opposite and on the same side (four decisions) | 0 | 0 | 0 | 0 | schematic, `overdrive`, CI at CI_COMMIT |
+| the same, extracted slice | 0 | 1 | 0 | 0 (open at ss_cold) | extracted slice, `signoff sim signoff/slice.toml overdrive` at f86bc5c; at ss_cold the +4 mV step after a VREFN conversion is not resolved within lat |
+| the same at taps 1 and 15 | 0 | 1 at tap 1, 1 at tap 15 | 0 | 0 (open at ss_cold) | schematic, `overdrive` at taps 1 and 15, CI at CI_COMMIT |
 | auto-zero loop phase margin | 85.2 deg | 79.8 deg | 88.0 deg | 60 deg | schematic, `az_loop`, CI at 961c64c |
 | preamp gain at the start of lat | 8.04 | 7.13 | 6.86 | 6 | schematic, `az_op`, CI at 961c64c |
 | preamp gain at 1.14 V | | | 6.36 | 6 | schematic, `az_op` at vdd = 1.14, CI at 961c64c |
 | tail device Vds less Vdsat | 135 mV | 90 mV | 183 mV | 0 | schematic, `az_op`, CI at 961c64c |
-| residual offset, abs(mean) + 3 sigma, 30 seeds | 4.49 mV | 5.78 mV | 6.06 mV | 8 mV | schematic, `make offset` at 33f4ae8 (tt, ff_hot) and a955683 (ss_cold) |
+| residual offset, abs(mean) + 3 sigma, 30 seeds | 4.66 mV | 6.71 mV | 7.08 mV | 8 mV | schematic, `make offset` at 2a6ee81 (tt, ff_hot) and e24f5aa (ss_cold) |
 | SNDR, -0.5 dBFS near fs/10, worst of five seeds | 25.58 dB | 25.30 dB | 25.64 dB | 23 dB | model, `model`, CI at 961c64c |
 | SNDR, -0.5 dBFS near fs/2, worst of five seeds | 25.38 dB | 24.92 dB | 25.49 dB | 22 dB (stretch) | model, `model`, CI at 961c64c |
-| largest code-edge difference, model against transistors | 0.125 LSB | 0.25 LSB | 0.125 LSB | 0.3 LSB | model and schematic, `agree`, CI at 961c64c |
+| largest code-edge difference, model against transistors, ramp of 1/8 LSB a conversion | AGREE_TT | AGREE_SS | AGREE_FF | 0.3 LSB | model and schematic, `agree`, CI at CI_COMMIT |
+| the same, each transistor edge in a window of 1/64 LSB a conversion | FINE_TT | FINE_SS | FINE_FF | 0.3 LSB | model and schematic, `make agree-fine` at 0f63775 |
 | encoder bench, failed checks of 2001 | 0 | | | 0 | RTL in Icarus, `logic`, CI |
 | output bits unknown in reset, of 100 | 0 | | | 0 | RTL in Icarus, `logic`, CI |
 | devices past their rating after the operating point (kit check) | 0 | 0 | 0 | 0 | schematic, `soa`, CI at 961c64c |
 | encoder layout: violations after routing | 0 | | | 0 | stock OpenROAD flow, `flow`, CI |
 | encoder layout: worst setup and hold slack, slow and fast corners, 5% derate | 0.425 ns, 0.271 ns | | | 0 | stock OpenROAD flow, `flow`, CI |
 
-CI is the clean-clone `.ci/run` at commit 961c64c (`signoff run signoff/flash.toml` and
+CI is the clean-clone `.ci/run` at commit CI_COMMIT (`signoff run signoff/flash.toml` and
 `signoff run signoff/slice.toml`); `make offset` ran on the same circuit (Offset before and
-after auto-zero). The
-agreement is read on a ramp of 1/8 LSB a conversion, so it comes in steps of 1/8 LSB:
-0.125 LSB is one ramp step.
+after auto-zero). The agreement on agree's ramp of 1/8 LSB a conversion reads each level
+to 1/16 LSB, so its differences come in steps of 1/8 LSB. `make agree-fine` reads each
+transistor edge in a window of 1/64 LSB a conversion about agree's coarse edge, after
+three conversions held at the window's start, and the model's edges on its own ramp of
+1/64 LSB, so each difference is known to within about 1/64 LSB. Where a comparator's
+decision alternates over a step or two about its edge (it carries its last decision into
+the next threshold), the edge is read at the middle of that band (FINE_BANDS).
 
 ## Offset before and after auto-zero
 
@@ -116,27 +131,28 @@ together show an input offset of sigma 2.67 mV (tt), 2.58 mV (ss_cold) and 3.01 
 (ff_hot) at the preamp gates (`make offset-open`, schematic, seeds 1 to 30, circuit of
 2c02826). After auto-zero the residual threshold error of the slice at tap 8 is the
 figure below (`make offset`, schematic, 30 seeds a corner, all valid; tt and ff_hot at
-33f4ae8, ss_cold at a955683, whose offset deck only adds a second try of a failed
+2a6ee81, ss_cold at e24f5aa, whose offset deck only adds a third try of a failed
 operating point):
 
-| corner | mean | sigma | abs(mean) + 3 sigma | stored on the capacitors in auto-zero, sigma |
-|---|---|---|---|---|
-| tt | 0.41 mV | 1.36 mV | 4.49 mV | 2.23 mV |
-| ss_cold | 0.75 mV | 1.67 mV | 5.78 mV | 2.26 mV |
-| ff_hot | 0.68 mV | 1.79 mV | 6.06 mV | 2.18 mV |
+| corner | mean | sigma | abs(mean) + 3 sigma |
+|---|---|---|---|
+| tt | 0.10 mV | 1.52 mV | 4.66 mV |
+| ss_cold | 1.46 mV | 1.75 mV | 6.71 mV |
+| ff_hot | 0.11 mV | 2.32 mV | 7.08 mV |
 
 The stored offset is the preamp's offset times A / (1 + A), held on C+ and C- just
 before the sampling instant; the residual is what is left of the whole comparator's
 offset after auto-zero, read as the threshold of the slice at tap 8 by a bisection over
 ten conversions, against the tap's own voltage at each sampling instant. The row's
 8 mV is met at every corner on the schematic; the extracted slice has no offset bench
-yet. What is left is mostly the latch's own offset, which reaches the decision through
+yet. The stored offset on the capacitors (sigma 2.18 to 2.26 mV at `make offset` on
+33f4ae8) was not read again on these runs. What is left is mostly the latch's own offset, which reaches the decision through
 alpha A of only 3.3 to 4.4 at lat (alpha 0.46 to 0.54), against the aim of 7.
 
 ![offset histogram](offset_histogram.png)
 
-The histogram is drawn from the same 90 seeds (`make plots`), with each corner's run
-named beneath it.
+The histogram is drawn from the 90 seeds of `make offset` at 33f4ae8 and a955683 (the
+100 ohm ladder; `make plots`), with each corner's run named beneath it.
 
 ## Dynamic performance
 
@@ -163,10 +179,11 @@ sine.
 
 ![SNDR against input frequency](sndr_frequency.png)
 
-The model holds no memory from one conversion to the next. The transistor benches show
-that a full-scale step moves VIN and C+'s plate by 1 to 5 mV and the taps by 8 to
-11 mV at the next sampling instant (Error budget, kickback line; `make kickback` at
-33f4ae8), so the model's figure near fs/2, where successive samples are far apart, is
+The model holds no memory from one conversion to the next. On the transistors, after a
+full-scale conversion, tap 8 is 1.39 / 1.79 / 0.73 mV from its DC value at the next
+sampling instant, VIN 1.37 / 3.29 / 0.73 mV from its source and C+'s plate 1.65 / 5.02 /
+1.39 mV from VIN (tt / ss_cold / ff_hot; Error budget, kickback line; `make kickback` at
+2a6ee81), so the model's figure near fs/2, where successive samples are far apart, is
 optimistic by that much of threshold error.
 
 ## Static linearity
@@ -194,13 +211,14 @@ transistors, the model's offsets are zero there.
 The comparator slice is drawn in Magic (layout/, one block a file), 84.2 x 21.64 um
 (1822 um2), one ladder pitch tall so that 15 slices stack tap to tap. Each tap switch is
 two tgates, the second in a row flipped above the first, and C+'s dummy of C-'s az
-switches sits beside C+'s switch; on the extraction (capacitance only) the bottom plates
-carry xp 17.6 and xn 21.4 fF. It is clean in DRC and matched in LVS (`signoff run
-signoff/slice.toml`). On its extraction the 4 mV overdrive row is met at tt, ss_cold and
-ff_hot (latch slack 459, 241 and 551 ps; `signoff run signoff/slice.toml` at a955683);
-the extracted slice has no offset bench yet, so every other figure of this sheet comes
-from the schematic slice, whose wire estimates are the drawing's extracted totals. The
-slice is drawn again, with the converter on its extraction, in the next issue.
+switches sits beside C+'s switch; the ladder segment is four rppd bars in the strip at
+the left edge, under its tap's decoupling MIM. It is clean in DRC and matched in LVS
+(`signoff run signoff/slice.toml`). On its extraction the slice at tap 8 decides all
+four 4 mV steps right at tt and ff_hot (latch slack 405 and 514 ps) and the +4 mV step
+after a VREFN conversion wrong at ss_cold (`signoff sim signoff/slice.toml overdrive` at
+f86bc5c). The extracted slice has no offset bench yet, so every other figure of this
+sheet comes from the schematic slice, whose wire estimates are the drawing's extracted
+totals.
 
 ![slice layout](slice_layout.png)
 
