@@ -3,9 +3,9 @@
 hadal-flash is a 4-bit, 250 MS/s flash ADC channel on IHP SG13G2 at 1.2 V, for the
 adaptive equaliser of an optical-link receiver. Input 0.35 to 0.85 V single-ended through
 50 ohm (1 LSB = 31.25 mV), references 0.85 and 0.35 V from 1 ohm or less (the 400 ohm
-ladder draws 1.25 mA), clock 250 MHz at 50 % duty, supply 1.14 to 1.26 V, -40 to 105 C. Each of its 15 comparators
-is auto-zeroed once per conversion by input offset storage: its input capacitors hold the
-preamplifier's offset and are the sample-and-hold.
+ladder draws 1.25 mA), clock 250 MHz at 50 % duty, supply 1.14 to 1.26 V, -40 to 105 C.
+Each of its 15 comparators is auto-zeroed once per conversion by input offset storage:
+its input capacitors hold the preamplifier's offset and are the sample-and-hold.
 
 The whole converter runs on transistors and converts the staircase right at every corner.
 The comparator at tap 8 decides a 4 mV step of either sign right after a full-scale
@@ -14,7 +14,7 @@ drawn slice's extraction; at ss_cold the extracted slice decides the +4 mV step 
 VREFN conversion wrong (row overdrive_4mv, pending). The comparators at taps 1 and 15
 decide all four steps right at tt and ff_hot and one wrong each at ss_cold (row
 overdrive_ends, pending). A real-number model fitted from the transistors at each corner
-gives an SNDR of SNDR_MIN or more near fs/10 and agrees with the transistors on every code
+gives an SNDR of 25.25 dB or more near fs/10 and agrees with the transistors on every code
 edge within the specification's 0.3 LSB (AGREE_SUMMARY); the encoder passes its
 self-checking bench and reset test and goes through the stock OpenROAD flow with no
 violation and positive slack. The residual offset on the schematic is within its 8 mV at
@@ -52,7 +52,7 @@ The datasheet (`doc/datasheet.md`) gives the results for users of the IP, with i
 The table below is the designers' view. Transistor figures are schematic figures, with the
 slice's wire estimates set to the drawn slice's extracted totals (the converter's benches
 still simulate the schematic slice), from the `signoff run` of CI on a clean clone at
-commit CI_COMMIT, unless the run column says otherwise. Model figures come
+commit 3506f68, unless the run column says otherwise. Model figures come
 from `flash4_model` with the parameters fitted at each corner in the same run. Corners:
 tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, wcs passives), ff_hot (ff, 1.26 V, 105 C,
 bcs passives).
@@ -60,29 +60,29 @@ bcs passives).
 | figure | tt | ss_cold | ff_hot | limit | met | run |
 |---|---|---|---|---|---|---|
 | staircase, wrong codes of 64 | 0 | 0 | 0 | 0 | met | `staircase` |
-| power | POWER_TT | POWER_SS | POWER_FF | 9 mW at tt | met (tt) | `staircase` |
+| power | 6.32 mW | 5.62 mW | 7.01 mW | 9 mW at tt | met (tt) | `staircase` |
 | wrong decisions on +/-4 mV at tap 8, each sign after a full-scale conversion on the opposite and on the same side (4 decisions) | 0 | 0 | 0 | 0 | met; extracted: met / pending (1 wrong) / met | `overdrive`; extracted: `signoff sim signoff/slice.toml overdrive` at f86bc5c, latch slack 405 and 514 ps at tt and ff_hot; at ss_cold the +4 mV step after VREFN is not resolved within lat (Design failures, item 35) |
 | the same at taps 1 and 15 | 0 | 1 at tap 1, 1 at tap 15 | 0 | 0 | met / pending / met | `overdrive` (row overdrive_ends; Design failures, item 34) |
-| latch slack at +/-4 mV, tap 8 (lat fall less resolution), worst of four | SLACK_TT | SLACK_SS | SLACK_FF | | | `overdrive` |
+| latch slack at +/-4 mV, tap 8 (lat fall less resolution), worst of four | 433 ps | 152 ps | 531 ps | | | `overdrive` |
 | devices past their rating after the operating point | 0 | 0 | 0 | 0 | met | `soa` (row soa_devices) |
-| auto-zero loop phase margin | PM_TT | PM_SS | PM_FF | 60 deg | met | `az_loop` |
-| preamp gain at the start of lat | GAIN_TT | GAIN_SS | GAIN_FF | 6 (aim 7) | met | `az_op` |
-| the same at ff_hot with 1.14 V | | | GAIN_LOW | 6 (aim 7) | met | `az_op` (row preamp_gain_low_supply) |
-| tail Vds minus Vdsat | TAIL_TT | TAIL_SS | TAIL_FF | 0 | met | `az_op` |
-| input divider alpha | ALPHA_TT | ALPHA_SS | ALPHA_FF | aim 0.75 | missed | `az_op` |
-| preamp settling at lat, input-referred | SETTLE_TT | SETTLE_SS | SETTLE_FF | aim 1 mV | SETTLE_MET | `az_op` |
+| auto-zero loop phase margin | 85.2 deg | 79.8 deg | 88.0 deg | 60 deg | met | `az_loop` |
+| preamp gain at the start of lat | 8.07 | 7.11 | 6.88 | 6 (aim 7) | met | `az_op` |
+| the same at ff_hot with 1.14 V | | | 6.39 | 6 (aim 7) | met | `az_op` (row preamp_gain_low_supply) |
+| tail Vds minus Vdsat | 136 mV | 90 mV | 184 mV | 0 | met | `az_op` |
+| input divider alpha | 0.54 | 0.45 | 0.53 | aim 0.75 | missed | `az_op` |
+| preamp settling at lat, input-referred | +0.14 mV | -1.46 mV | +0.17 mV | aim 1 mV | met / pending / met | `az_op` |
 | residual offset, abs(mean) + 3 sigma, 30 seeds | 4.66 mV | 6.71 mV | 7.08 mV | 8 mV (aim 5) | met / pending (aim) / pending (aim) | `make offset` at 2a6ee81 (tt, ff_hot) and e24f5aa (ss_cold, whose deck only adds a third try of a failed operating point): mean 0.10, 1.46, 0.11 mV; sigma 1.52, 1.75, 2.32 mV; all 90 seeds valid; the row is judged on the extraction, which has no offset bench yet |
 | tap 8 at the sampling instant after a full-scale conversion, from its DC value | 1.39 mV | 1.79 mV | 0.73 mV | aim 1 mV (R34) | pending (aim) | `make kickback` at 2a6ee81 |
 | no-mismatch residual, tap 8 (taps 1 and 15) | -0.34 mV (-1.19, +2.08) | +0.95 mV (-4.30, +4.00) | -0.36 mV (-0.37, +1.57) | aim +/-1 mV | met at tap 8; pending at the ends | `offset` with no mismatch, `make crossings` at a955683 (the 100 ohm ladder) |
 | encoder through d_cosim, 52 known vectors with bubbles | 0 mismatches | | | 0 | met | `make enc-vectors` (Verilator) |
-| SNDR near fs/10, -0.5 dBFS, worst of five offset seeds | SNDR10_TT | SNDR10_SS | SNDR10_FF | 23 dB | met | `model` (model) |
-| SNDR near fs/2 (stretch) | SNDR2_TT | SNDR2_SS | SNDR2_FF | 22 dB | met | `model` (model) |
+| SNDR near fs/10, -0.5 dBFS, worst of five offset seeds | 25.56 dB | 25.25 dB | 25.63 dB | 23 dB | met | `model` (model) |
+| SNDR near fs/2 (stretch) | 25.36 dB | 24.88 dB | 25.48 dB | 22 dB | met | `model` (model) |
 | model against transistors, largest code-edge difference, ramp of 1/8 LSB a conversion | AGREE_TT | AGREE_SS | AGREE_FF | 0.3 LSB | met | `agree` (each level read to 1/16 LSB, so the difference to 1/8 LSB) |
 | the same, each transistor edge in a window of 1/64 LSB a conversion | FINE_TT | FINE_SS | FINE_FF | 0.3 LSB | FINE_MET | `make agree-fine` at 0f63775 |
 | encoder bench in Icarus, failed checks of 2001 | 0 | | | 0 | met | `logic` |
 | output bits unknown in reset | 0 | | | 0 | met | `logic` |
 | encoder layout, violations after routing | 0 | | | 0 | met | `flow` (stock OpenROAD flow) |
-| encoder layout, worst setup and hold slack, slow and fast corners, 5% derate | SETUP, HOLD | | | 0 | met | `flow` |
+| encoder layout, worst setup and hold slack, slow and fast corners, 5% derate | 0.425 ns, 0.271 ns | | | 0 | met | `flow` |
 
 In the met column, met is within the limit; missed is outside an aim that
 `signoff/pending` does not list; pending is outside the limit, or not yet judged, and
@@ -136,7 +136,7 @@ are in the Error budget and Crossings (`doc/`).
 ## Set up and run
 
 The project needs these tools; the versions are those installed on the machine that ran
-the CI at 961c64c, each as its own version command prints it (read again at 961c64c):
+the CI at 3506f68, each as its own version command prints it (read again at 3506f68):
 
 | tool | version | command |
 |---|---|---|
@@ -151,7 +151,7 @@ the CI at 961c64c, each as its own version command prints it (read again at 961c
 | OpenROAD, in the stock OpenROAD flow under `$FLOW_HOME` | 26Q2 | `openroad -version` |
 | KLayout, with its Python module in `$PYTHON_EXE` (the resistors' PCells) | KLayout 0.30.8 | `klayout -v` |
 | tclsh with tcltest (measurement code, fit, flow scripts) | 8.6.16, tcltest 2.5.9 | `info patchlevel`, `package require tcltest` |
-| gnuplot (`make plots` only) | gnuplot 6.0 patchlevel 2 | `gnuplot --version` |
+| gnuplot (`make plots` only) | gnuplot 6.0 patchlevel 2 (read at 961c64c; not installed at 3506f68, where `make plots` was not run) | `gnuplot --version` |
 | make | GNU Make 4.4.1 | `make --version` |
 
 and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is not part of this repository: it
@@ -178,7 +178,7 @@ not counted.
 The project's own tests (the d_cosim vector deck, the known-answer cases of the loop-gain
 and knee measurements, and the tcltest suite of the measurement code, the fit, the ramp
 reader and the flow's report reader), ending in the count of passed and failed tests (95
-tcltest cases passed, 0 failed, in CI at CI_COMMIT):
+tcltest cases passed, 0 failed, in CI at 3506f68):
 
     make test
 

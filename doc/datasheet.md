@@ -94,27 +94,27 @@ made it. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, wcs passives), f
 
 | figure | tt | ss_cold | ff_hot | limit | source and run |
 |---|---|---|---|---|---|
-| wrong codes on a 64-conversion mid-code staircase | 0 | 0 | 0 | 0 | schematic, `staircase`, CI at 961c64c |
-| power (supply, references, bias) | 5.85 mW | 5.19 mW | 6.50 mW | 9 mW at tt | schematic, `staircase`, CI at 961c64c |
-| wrong decisions on +/-4 mV at tap 8, each sign after a full-scale conversion on the opposite and on the same side (four decisions) | 0 | 0 | 0 | 0 | schematic, `overdrive`, CI at CI_COMMIT |
+| wrong codes on a 64-conversion mid-code staircase | 0 | 0 | 0 | 0 | schematic, `staircase`, CI at 3506f68 |
+| power (supply, references, bias) | 6.32 mW | 5.62 mW | 7.01 mW | 9 mW at tt | schematic, `staircase`, CI at 3506f68 |
+| wrong decisions on +/-4 mV at tap 8, each sign after a full-scale conversion on the opposite and on the same side (four decisions) | 0 | 0 | 0 | 0 | schematic, `overdrive`, CI at 3506f68 |
 | the same, extracted slice | 0 | 1 | 0 | 0 (open at ss_cold) | extracted slice, `signoff sim signoff/slice.toml overdrive` at f86bc5c; at ss_cold the +4 mV step after a VREFN conversion is not resolved within lat |
-| the same at taps 1 and 15 | 0 | 1 at tap 1, 1 at tap 15 | 0 | 0 (open at ss_cold) | schematic, `overdrive` at taps 1 and 15, CI at CI_COMMIT |
-| auto-zero loop phase margin | 85.2 deg | 79.8 deg | 88.0 deg | 60 deg | schematic, `az_loop`, CI at 961c64c |
-| preamp gain at the start of lat | 8.04 | 7.13 | 6.86 | 6 | schematic, `az_op`, CI at 961c64c |
-| preamp gain at 1.14 V | | | 6.36 | 6 | schematic, `az_op` at vdd = 1.14, CI at 961c64c |
-| tail device Vds less Vdsat | 135 mV | 90 mV | 183 mV | 0 | schematic, `az_op`, CI at 961c64c |
+| the same at taps 1 and 15 | 0 | 1 at tap 1, 1 at tap 15 | 0 | 0 (open at ss_cold) | schematic, `overdrive` at taps 1 and 15, CI at 3506f68 |
+| auto-zero loop phase margin | 85.2 deg | 79.8 deg | 88.0 deg | 60 deg | schematic, `az_loop`, CI at 3506f68 |
+| preamp gain at the start of lat | 8.07 | 7.11 | 6.88 | 6 | schematic, `az_op`, CI at 3506f68 |
+| preamp gain at 1.14 V | | | 6.39 | 6 | schematic, `az_op` at vdd = 1.14, CI at 3506f68 |
+| tail device Vds less Vdsat | 136 mV | 90 mV | 184 mV | 0 | schematic, `az_op`, CI at 3506f68 |
 | residual offset, abs(mean) + 3 sigma, 30 seeds | 4.66 mV | 6.71 mV | 7.08 mV | 8 mV | schematic, `make offset` at 2a6ee81 (tt, ff_hot) and e24f5aa (ss_cold) |
-| SNDR, -0.5 dBFS near fs/10, worst of five seeds | 25.58 dB | 25.30 dB | 25.64 dB | 23 dB | model, `model`, CI at 961c64c |
-| SNDR, -0.5 dBFS near fs/2, worst of five seeds | 25.38 dB | 24.92 dB | 25.49 dB | 22 dB (stretch) | model, `model`, CI at 961c64c |
-| largest code-edge difference, model against transistors, ramp of 1/8 LSB a conversion | AGREE_TT | AGREE_SS | AGREE_FF | 0.3 LSB | model and schematic, `agree`, CI at CI_COMMIT |
+| SNDR, -0.5 dBFS near fs/10, worst of five seeds | 25.56 dB | 25.25 dB | 25.63 dB | 23 dB | model, `model`, CI at 3506f68 |
+| SNDR, -0.5 dBFS near fs/2, worst of five seeds | 25.36 dB | 24.88 dB | 25.48 dB | 22 dB (stretch) | model, `model`, CI at 3506f68 |
+| largest code-edge difference, model against transistors, ramp of 1/8 LSB a conversion | AGREE_TT | AGREE_SS | AGREE_FF | 0.3 LSB | model and schematic, `agree`, CI at 3506f68 |
 | the same, each transistor edge in a window of 1/64 LSB a conversion | FINE_TT | FINE_SS | FINE_FF | 0.3 LSB | model and schematic, `make agree-fine` at 0f63775 |
 | encoder bench, failed checks of 2001 | 0 | | | 0 | RTL in Icarus, `logic`, CI |
 | output bits unknown in reset, of 100 | 0 | | | 0 | RTL in Icarus, `logic`, CI |
-| devices past their rating after the operating point (kit check) | 0 | 0 | 0 | 0 | schematic, `soa`, CI at 961c64c |
+| devices past their rating after the operating point (kit check) | 0 | 0 | 0 | 0 | schematic, `soa`, CI at 3506f68 |
 | encoder layout: violations after routing | 0 | | | 0 | stock OpenROAD flow, `flow`, CI |
 | encoder layout: worst setup and hold slack, slow and fast corners, 5% derate | 0.425 ns, 0.271 ns | | | 0 | stock OpenROAD flow, `flow`, CI |
 
-CI is the clean-clone `.ci/run` at commit CI_COMMIT (`signoff run signoff/flash.toml` and
+CI is the clean-clone `.ci/run` at commit 3506f68 (`signoff run signoff/flash.toml` and
 `signoff run signoff/slice.toml`); `make offset` ran on the same circuit (Offset before and
 after auto-zero). The agreement on agree's ramp of 1/8 LSB a conversion reads each level
 to 1/16 LSB, so its differences come in steps of 1/8 LSB. `make agree-fine` reads each
@@ -168,12 +168,12 @@ A 4-bit quantiser with ideal thresholds gives about 25.8 dB for such a sine.
 
 | corner | near fs/10 (24.96 MHz) | near fs/2 (124.45 MHz) | ENOB near fs/10 |
 |---|---|---|---|
-| tt | 25.58 dB | 25.38 dB | 3.96 |
-| ss_cold | 25.30 dB | 24.92 dB | 3.91 |
-| ff_hot | 25.64 dB | 25.49 dB | 3.97 |
+| tt | 25.56 dB | 25.36 dB | 3.95 |
+| ss_cold | 25.25 dB | 24.88 dB | 3.90 |
+| ff_hot | 25.63 dB | 25.48 dB | 3.97 |
 
-Model figures from the CI run at 961c64c; the curve against frequency is `make
-sndr-sweep` at a955683. The SNDR falls with frequency most at ss_cold, where the input
+Model figures from the CI run at 3506f68; the curve against frequency is `make
+sndr-sweep` on the 100 ohm ladder (its run named under the plot). The SNDR falls with frequency most at ss_cold, where the input
 lag is 200 ps at 0.4 V and 159 ps at 0.6 V: the lag that changes with VIN bends the held
 sine.
 
@@ -188,7 +188,7 @@ optimistic by that much of threshold error.
 
 ## Static linearity
 
-The model's ramp in the model bench (CI at 961c64c; 1/16 LSB a conversion, first offset
+The model's ramp in the model bench (CI at 3506f68; 1/16 LSB a conversion, first offset
 seed, so its thresholds carry random offsets of sigma 8 mV / 3) gives the largest DNL
 and INL below. They are model
 figures at the residual-offset limit, not a measured converter's, and are read to 1/16
@@ -197,11 +197,11 @@ LSB.
 | corner | largest DNL | largest INL |
 |---|---|---|
 | tt | 0.31 LSB | 0.16 LSB |
-| ss_cold | 0.25 LSB | 0.16 LSB |
+| ss_cold | 0.31 LSB | 0.22 LSB |
 | ff_hot | 0.31 LSB | 0.16 LSB |
 
 The transfer curve below is the converter on transistors and the model with the fit's
-parameters on the same slow ramp at tt (`make agree-tt`); with no mismatch in the
+parameters on the same slow ramp at tt (`make agree-tt` on the 100 ohm ladder, its run named under the plot); with no mismatch in the
 transistors, the model's offsets are zero there.
 
 ![transfer curve](transfer.png)
