@@ -15,7 +15,7 @@ VREFN conversion wrong (row overdrive_4mv, pending). The comparators at taps 1 a
 decide all four steps right at tt and ff_hot and one wrong each at ss_cold (row
 overdrive_ends, pending). A real-number model fitted from the transistors at each corner
 gives an SNDR of 25.25 dB or more near fs/10 and agrees with the transistors on every code
-edge within the specification's 0.3 LSB (AGREE_SUMMARY); the encoder passes its
+edge within the specification's 0.3 LSB (read as 0, 0.125 and 0 LSB at tt, ss_cold and ff_hot on a ramp of 1/8 LSB a conversion, each level to 1/16 LSB, so at most 0.125, 0.25 and 0.125 LSB); the encoder passes its
 self-checking bench and reset test and goes through the stock OpenROAD flow with no
 violation and positive slack. The residual offset on the schematic is within its 8 mV at
 every corner; on the extraction it has no bench yet (see the table below and
@@ -77,8 +77,8 @@ bcs passives).
 | encoder through d_cosim, 52 known vectors with bubbles | 0 mismatches | | | 0 | met | `make enc-vectors` (Verilator) |
 | SNDR near fs/10, -0.5 dBFS, worst of five offset seeds | 25.56 dB | 25.25 dB | 25.63 dB | 23 dB | met | `model` (model) |
 | SNDR near fs/2 (stretch) | 25.36 dB | 24.88 dB | 25.48 dB | 22 dB | met | `model` (model) |
-| model against transistors, largest code-edge difference, ramp of 1/8 LSB a conversion | AGREE_TT | AGREE_SS | AGREE_FF | 0.3 LSB | met | `agree` (each level read to 1/16 LSB, so the difference to 1/8 LSB) |
-| the same, each transistor edge in a window of 1/64 LSB a conversion | FINE_TT | FINE_SS | FINE_FF | 0.3 LSB | FINE_MET | `make agree-fine` at 0f63775 |
+| model against transistors, largest code-edge difference, ramp of 1/8 LSB a conversion | 0 LSB | 0.125 LSB | 0 LSB | 0.3 LSB | met | `agree` (each level read to 1/16 LSB, so the difference to 1/8 LSB) |
+| the same, each transistor edge in a window of 1/64 LSB a conversion | not run on this circuit | not finished | not run on this circuit | 0.3 LSB | not judged | `make agree-fine` (0f63775 at tt and ff_hot, stopped to give CI the machine; 3506f68 at ss_cold, still running when this was written) |
 | encoder bench in Icarus, failed checks of 2001 | 0 | | | 0 | met | `logic` |
 | output bits unknown in reset | 0 | | | 0 | met | `logic` |
 | encoder layout, violations after routing | 0 | | | 0 | met | `flow` (stock OpenROAD flow) |
@@ -108,8 +108,9 @@ generators and the kit's KLayout PCells for the resistors; `make layout`), 84.2 
 is four rppd bars stacked in the strip at the left edge, their ends joined on Metal3.
 Each tap switch is two tgates, the second in a row flipped above the first (the rows
 share their n-well and vdd rail), and C+'s dummy of C-'s az switches sits beside C+'s
-switch. From `signoff run signoff/slice.toml`: zero DRC errors, LVS matched, and the
-planted layout fault (a missing via on a StrongARM output) caught by LVS. On its
+switch. From `signoff run signoff/slice.toml --only drc,lvs` on the four-bar drawing:
+zero DRC errors and LVS matched (the planted layout fault, a missing via on a StrongARM
+output, was caught by LVS at 961c64c and has not run on this drawing). On its
 extraction (capacitance only) the overdrive row, overdrive_4mv, is met at tt and ff_hot
 (all four decisions right, latch slack 405 and 514 ps) and missed at ss_cold, where the
 +4 mV step after a VREFN conversion is not resolved within lat (`signoff sim
@@ -200,7 +201,7 @@ packages when it is missing).
 
 | run | time |
 |---|---|
-| `.ci/run`, the whole CI (`make check`) | 2091 s (34.8 min) of wall time, 193 CPU minutes, on 8 cores with no other work, at commit 961c64c; `doc/ci-times.md` gives each bench (the per-bench table there is from 24e9f32) |
+| `.ci/run`, the whole CI (`make check`) | 3104 s (51.7 min) of wall time, 259 CPU minutes, at commit 3506f68 on 8 cores shared with a `make agree-fine` run; `doc/ci-times.md` gives each bench (the per-bench table there is from 24e9f32) |
 | `make test` | 13 s from a clean tree (netlists and co-simulation library built first), 2.6 s once they are built, at commit 52ec32b, on 8 cores shared with other work |
 | one bench at one corner, `make bench` | the staircase at tt about 6.5 minutes; az_loop, overdrive and az_op at tt under a minute (az_op up to 104 s at ff_hot); offset at tt about a minute a sample |
 
@@ -227,8 +228,12 @@ worst, least, greatest, status), `spec/values.csv` (row, corner, value, unit, ne
 patched copy) and `netlists/`; slice.toml adds `drc/` (the kit's DRC decks' logs and
 reports) and `cells/slice/` (the GDS, the extraction and netgen's LVS). On the console it
 prints a line a check (PASS, OPEN, FAIL or N/A, with the failed items and notes) and last
-the verdict. In CI at 961c64c both configurations end in `SIGNOFF OPEN`: every row that
-fails is on `signoff/pending`.
+the verdict. In CI at 3506f68 flash.toml ended in `SIGNOFF FAIL`: its spec check was OPEN
+(every failing row on `signoff/pending`), but the planted ladder fault was not counted as
+caught, since the fit's operating point of the faulted ladder does not converge at
+ss_cold and the model bench gave no value there; that miss is now listed in
+`signoff/pending` (flash:faults:ladder_seg8_long), and slice.toml did not run in that CI.
+No clean-clone CI has run since.
 
 ## Documents
 

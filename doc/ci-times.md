@@ -1,6 +1,14 @@
 # CI times
 ## Clean-clone runs of this round
 
+- At 3506f68 (the 25 ohm ladder and four-decision overdrive; 24 December 2026, from 15:08
+  UTC): 3104 s (51.7 min) of wall time, 259 CPU minutes (`time`: real 51m43.9s, user 258m59s), empty HOME, with `make agree-fine` at ss_cold (three ngspice runs)
+  and, for its first 17 minutes, two more agree-fine corners sharing the machine. flash.toml
+  SIGNOFF OPEN (spec 2629 s under that load, 16 of 17 items; overdrive_ends at ss_cold, on
+  signoff/pending), then faults FAIL (2 of 3 caught: the ladder fault's fit gave no value at ss_cold, now listed in signoff/pending), so `make check` stopped and slice.toml did not run. A first clean-clone run at 0f63775 was stopped once its
+  model and agree benches had failed at ss_cold (the fit's offset deck at tap 1, mended in
+  3506f68).
+
 - At 961c64c (the slice with its tap switches doubled; 24 December 2026, 01:46 to 02:21
   UTC): 2091 s (34.8 min) of wall time, 193 CPU minutes (`time`: real 34m50.5s, user
   192m46s), on 8 cores with no other work, empty HOME; exit 0. flash.toml SIGNOFF OPEN

@@ -106,8 +106,8 @@ made it. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, wcs passives), f
 | residual offset, abs(mean) + 3 sigma, 30 seeds | 4.66 mV | 6.71 mV | 7.08 mV | 8 mV | schematic, `make offset` at 2a6ee81 (tt, ff_hot) and e24f5aa (ss_cold) |
 | SNDR, -0.5 dBFS near fs/10, worst of five seeds | 25.56 dB | 25.25 dB | 25.63 dB | 23 dB | model, `model`, CI at 3506f68 |
 | SNDR, -0.5 dBFS near fs/2, worst of five seeds | 25.36 dB | 24.88 dB | 25.48 dB | 22 dB (stretch) | model, `model`, CI at 3506f68 |
-| largest code-edge difference, model against transistors, ramp of 1/8 LSB a conversion | AGREE_TT | AGREE_SS | AGREE_FF | 0.3 LSB | model and schematic, `agree`, CI at 3506f68 |
-| the same, each transistor edge in a window of 1/64 LSB a conversion | FINE_TT | FINE_SS | FINE_FF | 0.3 LSB | model and schematic, `make agree-fine` at 0f63775 |
+| largest code-edge difference, model against transistors, ramp of 1/8 LSB a conversion | 0 LSB | 0.125 LSB | 0 LSB | 0.3 LSB | model and schematic, `agree`, CI at 3506f68 |
+| the same, each transistor edge in a window of 1/64 LSB a conversion | not run on this circuit | not finished | not run on this circuit | 0.3 LSB | model and schematic, `make agree-fine` |
 | encoder bench, failed checks of 2001 | 0 | | | 0 | RTL in Icarus, `logic`, CI |
 | output bits unknown in reset, of 100 | 0 | | | 0 | RTL in Icarus, `logic`, CI |
 | devices past their rating after the operating point (kit check) | 0 | 0 | 0 | 0 | schematic, `soa`, CI at 3506f68 |
@@ -117,12 +117,14 @@ made it. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, wcs passives), f
 CI is the clean-clone `.ci/run` at commit 3506f68 (`signoff run signoff/flash.toml` and
 `signoff run signoff/slice.toml`); `make offset` ran on the same circuit (Offset before and
 after auto-zero). The agreement on agree's ramp of 1/8 LSB a conversion reads each level
-to 1/16 LSB, so its differences come in steps of 1/8 LSB. `make agree-fine` reads each
+to 1/16 LSB, so its differences come in steps of 1/8 LSB: a reading of 0 bounds the
+true difference by 1/8 LSB, and 0.125 LSB bounds it by 1/4 LSB, within the 0.3 LSB
+limit at every corner. `make agree-fine` reads each
 transistor edge in a window of 1/64 LSB a conversion about agree's coarse edge, after
 three conversions held at the window's start, and the model's edges on its own ramp of
 1/64 LSB, so each difference is known to within about 1/64 LSB. Where a comparator's
 decision alternates over a step or two about its edge (it carries its last decision into
-the next threshold), the edge is read at the middle of that band (FINE_BANDS).
+the next threshold), the edge is read at the middle of that band.
 
 ## Offset before and after auto-zero
 
@@ -213,7 +215,7 @@ The comparator slice is drawn in Magic (layout/, one block a file), 84.2 x 21.64
 two tgates, the second in a row flipped above the first, and C+'s dummy of C-'s az
 switches sits beside C+'s switch; the ladder segment is four rppd bars in the strip at
 the left edge, under its tap's decoupling MIM. It is clean in DRC and matched in LVS
-(`signoff run signoff/slice.toml`). On its extraction the slice at tap 8 decides all
+(`signoff run signoff/slice.toml --only drc,lvs`). On its extraction the slice at tap 8 decides all
 four 4 mV steps right at tt and ff_hot (latch slack 405 and 514 ps) and the +4 mV step
 after a VREFN conversion wrong at ss_cold (`signoff sim signoff/slice.toml overdrive` at
 f86bc5c). The extracted slice has no offset bench yet, so every other figure of this
