@@ -2,6 +2,10 @@
 * With the clock high every slice sits in auto-zero with its StrongARM in precharge, so
 * the operating point has one solution; held low, fifteen StrongARMs regenerate and the
 * operating point does not converge at tt and ss_cold.
+* The operating point comes from ngspice's transient op alone (1 ns steps for 1 us, the
+* sources at their values from the start): at ss_cold gmin and source stepping fail on
+* this circuit, and the default transient op (100 ns steps) fails on a ladder with one
+* segment three times too long. The taps agree with a plain op to 2 uV where that converges.
 .include $ROOT/spice/flash4.spice
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -17,6 +21,7 @@ Rvin vins vin 50
 Xadc vin vrefp vrefn ibias clk q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 clkd vdd vss flash4
 .control
 set num_threads=1
+optran 0 0 0 1n 1u 0
 op
 let k = 1
 while k le 15
