@@ -15,7 +15,7 @@ VREFN conversion wrong (row overdrive_4mv, pending). The comparators at taps 1 a
 decide all four steps right at tt and ff_hot and one wrong each at ss_cold (row
 overdrive_ends, pending). A real-number model fitted from the transistors at each corner
 gives an SNDR of 25.25 dB or more near fs/10 and agrees with the transistors on every code
-edge within the specification's 0.3 LSB (read as 0, 0.125 and 0 LSB at tt, ss_cold and ff_hot on a ramp of 1/8 LSB a conversion, each level to 1/16 LSB, so at most 0.125, 0.25 and 0.125 LSB; 0.089 LSB at ss_cold with each transistor edge read to 1/128 LSB in windows of 1/64 LSB a conversion); the encoder passes its
+edge within the specification's 0.3 LSB (read as 0, 0.125 and 0 LSB at tt, ss_cold and ff_hot on a ramp of 1/8 LSB a conversion, each level to 1/16 LSB, so at most 0.125, 0.25 and 0.125 LSB; 0.032, 0.089 and 0.019 LSB at tt, ss_cold and ff_hot with each transistor edge read in windows of 1/64 LSB a conversion, each level to 1/128 LSB or, where the decision alternates about the edge, 3/128 LSB); the encoder passes its
 self-checking bench and reset test and goes through the stock OpenROAD flow with no
 violation and positive slack. The residual offset on the schematic is within its 8 mV at
 every corner; on the extraction it has no bench yet (see the table below and
@@ -78,7 +78,7 @@ bcs passives).
 | SNDR near fs/10, -0.5 dBFS, worst of five offset seeds | 25.56 dB | 25.25 dB | 25.63 dB | 23 dB | met | `model` (model) |
 | SNDR near fs/2 (stretch) | 25.36 dB | 24.88 dB | 25.48 dB | 22 dB | met | `model` (model) |
 | model against transistors, largest code-edge difference, ramp of 1/8 LSB a conversion | 0 LSB | 0.125 LSB | 0 LSB | 0.3 LSB | met | `agree` (each level read to 1/16 LSB, so the difference to 1/8 LSB) |
-| the same, each transistor edge in a window of 1/64 LSB a conversion | not run on this circuit | 0.089 LSB (edge 1) | not run on this circuit | 0.3 LSB | met at ss_cold | `make agree-fine` at 3506f68 (ss_cold; each level to 1/128 LSB, no edge alternating over more than one step); tt and ff_hot were stopped to give CI the machine, where the 1/8 LSB ramp already bounds the difference by 0.125 LSB |
+| the same, each transistor edge in a window of 1/64 LSB a conversion | 0.032 LSB (edge 1) | 0.089 LSB (edge 1) | 0.019 LSB (every edge) | 0.3 LSB | met | `make agree-fine` at c92fea8 (tt, ff_hot) and 3506f68 (ss_cold; the same circuit); each level to 1/128 LSB, or 3/128 LSB where the decision alternates about the edge (no edge alternates over more than two steps) |
 | encoder bench in Icarus, failed checks of 2001 | 0 | | | 0 | met | `logic` |
 | output bits unknown in reset | 0 | | | 0 | met | `logic` |
 | encoder layout, violations after routing | 0 | | | 0 | met | `flow` (stock OpenROAD flow) |

@@ -107,7 +107,7 @@ made it. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, wcs passives), f
 | SNDR, -0.5 dBFS near fs/10, worst of five seeds | 25.56 dB | 25.25 dB | 25.63 dB | 23 dB | model, `model`, CI at 3506f68 |
 | SNDR, -0.5 dBFS near fs/2, worst of five seeds | 25.36 dB | 24.88 dB | 25.48 dB | 22 dB (stretch) | model, `model`, CI at 3506f68 |
 | largest code-edge difference, model against transistors, ramp of 1/8 LSB a conversion | 0 LSB | 0.125 LSB | 0 LSB | 0.3 LSB | model and schematic, `agree`, CI at 3506f68 |
-| the same, each transistor edge in a window of 1/64 LSB a conversion | not run on this circuit | 0.089 LSB | not run on this circuit | 0.3 LSB | model and schematic, `make agree-fine` at 3506f68 (ss_cold) |
+| the same, each transistor edge in a window of 1/64 LSB a conversion | 0.032 LSB | 0.089 LSB | 0.019 LSB | 0.3 LSB | model and schematic, `make agree-fine` at c92fea8 (tt, ff_hot) and 3506f68 (ss_cold; the same circuit) |
 | encoder bench, failed checks of 2001 | 0 | | | 0 | RTL in Icarus, `logic`, CI |
 | output bits unknown in reset, of 100 | 0 | | | 0 | RTL in Icarus, `logic`, CI |
 | devices past their rating after the operating point (kit check) | 0 | 0 | 0 | 0 | schematic, `soa`, CI at 3506f68 |

@@ -454,8 +454,13 @@ Each design failure met, its cause and its fix (or its state where the fix is st
     at tt are the same to the digit (0.38234 V at tap 1). With the planted long segment 8
     the operating point still fails at ss_cold (CI at 3506f68), so the model bench gives
     no value there and the fault is not counted as caught; tried in the fault's deck: gmin
-    1e-10 and a .nodeset of every tap, neither converging. Open, listed
-    in signoff/pending. In the same CI the fit's offset deck at tap 1 had stopped at
+    1e-10 and a .nodeset of every tap, neither converging. Cause: the unfaulted deck at
+    ss_cold also fails gmin and source stepping and reaches its operating point only
+    through ngspice's last resort, the transient op at its default 100 ns steps, which
+    fails on the faulted ladder (timestep too small at VREFP). Fix (c92fea8): the deck
+    asks for the transient op alone, at 1 ns steps for 1 us; it converges with and without
+    the fault at tt, ss_cold and ff_hot, its taps within 2 uV of a plain op's where that
+    converges (tap 8 0.626256 V with the fault at ss_cold). In the same CI the fit's offset deck at tap 1 had stopped at
     ss_cold because cycle 2's 8 mV step after the full-scale cycle did not resolve (the
     preamp's drive at lat -0.23 mV for -9.5 mV): only the full-scale cycle must resolve
     now (3506f68).
