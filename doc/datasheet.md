@@ -122,9 +122,10 @@ true difference by 1/8 LSB, and 0.125 LSB bounds it by 1/4 LSB, within the 0.3 L
 limit at every corner. `make agree-fine` reads each
 transistor edge in a window of 1/64 LSB a conversion about agree's coarse edge, after
 three conversions held at the window's start, and the model's edges on its own ramp of
-1/64 LSB, so each difference is known to within about 1/64 LSB. Where a comparator's
+1/64 LSB, so each difference is known to within 1/64 LSB. Where a comparator's
 decision alternates over a step or two about its edge (it carries its last decision into
-the next threshold), the edge is read at the middle of that band.
+the next threshold), the edge is read at the middle of that band, to within 3/128 LSB,
+and the difference to within 1/32 LSB.
 
 ## Offset before and after auto-zero
 
