@@ -116,8 +116,9 @@ Architecture (R1 to R14)
      - binding row
      - Offsets at zero in ``agree``; the SNDR rows keep them (sigma 8 mV / 3, five
        fixed seeds).
-     - ``agree`` at tt, ss_cold and ff_hot in CI (model_agreement): 0.125 LSB at
-       ss_cold and ff_hot, 0 at tt, one ramp step (CI at 24e9f32)
+     - ``agree`` in CI (model_agreement, 1/8 LSB ramp): 0, 0.125, 0 LSB (CI at
+       3506f68); ``make agree-fine`` (1/64 LSB windows): 0.032, 0.089, 0.019 LSB
+       (tt, ss_cold, ff_hot)
      - done; the planted 0.3 LSB threshold shift in the model was not built: the edge
        code's own tests (a shifted edge found at its place and size, the worst edge
        picked in both orders) cover the comparison, not the whole bench
