@@ -52,7 +52,8 @@ The datasheet (`doc/datasheet.md`) gives the results for users of the IP, with i
 The table below is the designers' view. Transistor figures are schematic figures, with the
 slice's wire estimates set to the drawn slice's extracted totals (the converter's benches
 still simulate the schematic slice), from the `signoff run` of CI on a clean clone at
-commit 3506f68, unless the run column says otherwise. Model figures come
+commit 639f604 (every figure the same as at 3506f68, whose circuit it is), unless the run
+column says otherwise. Model figures come
 from `flash4_model` with the parameters fitted at each corner in the same run. Corners:
 tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, wcs passives), ff_hot (ff, 1.26 V, 105 C,
 bcs passives).
@@ -137,7 +138,7 @@ are in the Error budget and Crossings (`doc/`).
 ## Set up and run
 
 The project needs these tools; the versions are those installed on the machine that ran
-the CI at 3506f68, each as its own version command prints it (read again at 3506f68):
+the CI at 639f604, each as its own version command prints it (read again at 639f604):
 
 | tool | version | command |
 |---|---|---|
@@ -152,7 +153,7 @@ the CI at 3506f68, each as its own version command prints it (read again at 3506
 | OpenROAD, in the stock OpenROAD flow under `$FLOW_HOME` | 26Q2 | `openroad -version` |
 | KLayout, with its Python module in `$PYTHON_EXE` (the resistors' PCells) | KLayout 0.30.8 | `klayout -v` |
 | tclsh with tcltest (measurement code, fit, flow scripts) | 8.6.16, tcltest 2.5.9 | `info patchlevel`, `package require tcltest` |
-| gnuplot (`make plots` only) | gnuplot 6.0 patchlevel 2 (read at 961c64c; not installed at 3506f68, where `make plots` was not run) | `gnuplot --version` |
+| gnuplot (`make plots` only) | gnuplot 6.0 patchlevel 2 (read at 961c64c; not installed at 639f604, where `make plots` was not run) | `gnuplot --version` |
 | make | GNU Make 4.4.1 | `make --version` |
 
 and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is not part of this repository: it
@@ -179,7 +180,7 @@ not counted.
 The project's own tests (the d_cosim vector deck, the known-answer cases of the loop-gain
 and knee measurements, and the tcltest suite of the measurement code, the fit, the ramp
 reader and the flow's report reader), ending in the count of passed and failed tests (95
-tcltest cases passed, 0 failed, in CI at 3506f68):
+tcltest cases passed, 0 failed, in CI at 639f604):
 
     make test
 
@@ -192,8 +193,8 @@ CI runs both, as `make check`, from `.ci/run`, which first checks the tools, the
 the flow.
 
 Outside CI: `make flow` (the encoder through the stock flow), `make logic`, `make
-agree-tt`, `make agree-fine` (the model's agreement read to 1/64 LSB, about 30 minutes a
-corner on three cores), `make sndr-sweep`, `make offset` (30 seeds a corner) and `make plots` (the
+agree-tt`, `make agree-fine` (the model's agreement read to 1/64 LSB, 30 to 60 minutes a
+corner on three cores: 60 at c92fea8, tt and ff_hot side by side with other runs), `make sndr-sweep`, `make offset` (30 seeds a corner) and `make plots` (the
 datasheet's plots from those runs, with gnuplot, which the script installs from Debian's
 packages when it is missing).
 
@@ -201,7 +202,7 @@ packages when it is missing).
 
 | run | time |
 |---|---|
-| `.ci/run`, the whole CI (`make check`) | 3104 s (51.7 min) of wall time, 259 CPU minutes, at commit 3506f68 on 8 cores shared with a `make agree-fine` run; `doc/ci-times.md` gives each bench (the per-bench table there is from 24e9f32) |
+| `.ci/run`, the whole CI (`make check`) | 2641 s (44.0 min) of wall time, 244 CPU minutes, at commit 639f604 on 8 cores with no other work; `doc/ci-times.md` gives each bench (the per-bench table there is from 24e9f32) |
 | `make test` | 13 s from a clean tree (netlists and co-simulation library built first), 2.6 s once they are built, at commit 52ec32b, on 8 cores shared with other work |
 | one bench at one corner, `make bench` | the staircase at tt about 6.5 minutes; az_loop, overdrive and az_op at tt under a minute (az_op up to 104 s at ff_hot); offset at tt about a minute a sample |
 
@@ -228,12 +229,12 @@ worst, least, greatest, status), `spec/values.csv` (row, corner, value, unit, ne
 patched copy) and `netlists/`; slice.toml adds `drc/` (the kit's DRC decks' logs and
 reports) and `cells/slice/` (the GDS, the extraction and netgen's LVS). On the console it
 prints a line a check (PASS, OPEN, FAIL or N/A, with the failed items and notes) and last
-the verdict. In CI at 3506f68 flash.toml ended in `SIGNOFF FAIL`: its spec check was OPEN
-(every failing row on `signoff/pending`), but the planted ladder fault was not counted as
-caught, since the fit's operating point of the faulted ladder does not converge at
-ss_cold and the model bench gave no value there; that miss is now listed in
-`signoff/pending` (flash:faults:ladder_seg8_long), and slice.toml did not run in that CI.
-No clean-clone CI has run since.
+the verdict. In CI at 639f604 (a clean clone, empty HOME, exit 0) flash.toml ended in
+`SIGNOFF OPEN`: its spec check was OPEN (16 of 17 items; overdrive_ends at ss_cold, on
+`signoff/pending`) and its faults check caught all three planted faults; slice.toml ended
+in `SIGNOFF OPEN` (DRC, LVS and extraction pass, the layout fault is caught;
+overdrive_4mv on the extraction at ss_cold and residual_offset, which has no bench on the
+extraction yet, are on `signoff/pending`).
 
 ## Documents
 

@@ -1,6 +1,15 @@
 # CI times
 ## Clean-clone runs of this round
 
+- At 639f604 (the fit's ladder deck on ngspice's transient op; 24 December 2026, 18:14 to
+  18:59 UTC): 2641 s (44.0 min) of wall time, 244 CPU minutes (`time`: real 2640.8 s,
+  user 14617.5 s), on 8 cores with no other work, empty HOME; exit 0. flash.toml SIGNOFF
+  OPEN (spec 1931 s, 16 of 17 items; overdrive_ends at ss_cold, on signoff/pending;
+  faults 316 s, 3 of 3 caught); slice.toml SIGNOFF OPEN (DRC, LVS, extraction pass; the
+  extracted slice's overdrive wrong once at ss_cold and residual_offset without a bench
+  on the extraction, both on signoff/pending; spec 374 s; the layout fault caught).
+  Within the 60-minute ceiling, over the 30-minute aim.
+
 - At 3506f68 (the 25 ohm ladder and four-decision overdrive; 24 December 2026, from 15:08
   UTC): 3104 s (51.7 min) of wall time, 259 CPU minutes (`time`: real 51m43.9s, user 258m59s), empty HOME, with `make agree-fine` at ss_cold (three ngspice runs)
   and, for its first 17 minutes, two more agree-fine corners sharing the machine. flash.toml
