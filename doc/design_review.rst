@@ -358,9 +358,9 @@ a955683, named in each state; schematic unless marked).
      - gain of 7 or more at lat at every corner and at ff_hot with 1.14 V, settled
        within 1 mV, with the drawn load; phases from clock edges (R38).
      - ``az_op`` gain and settle_mv; row preamp_gain_low_supply
-     - rows met, aim open: gain 8.04, 7.13, 6.86 (tt, ss_cold, ff_hot) and 6.36 at
-       ff_hot with 1.14 V; settled to -0.11, -1.36, +0.12 mV against the 1 mV aim
-       (``az_op`` at 33f4ae8)
+     - rows met, aim open: gain 8.07, 7.11, 6.88 (tt, ss_cold, ff_hot) and 6.39 at
+       ff_hot with 1.14 V; settled to +0.14, -1.46, +0.17 mV against the 1 mV aim
+       (``az_op``, CI at 639f604)
    * - R34
      - Taps and C+'s plate carry the last conversion at the sampling instant
        (4.5 to 5.8 mV at tap 8; plate 3.8 to 6.5 mV).
@@ -431,7 +431,7 @@ Plan of the comparator's redesign (F1 to F5)
      - Gain >= 7 at ff 1.14 V cannot come from current alone (tail margin) nor from a
        longer cmp out of today's delay chains (lat 77 ps at ss_cold).
      - phases from clock edges (R38); a second resistively loaded stage allowed.
-     - R38 done; gain 6.36 at ff 1.14 V against the aim of 7 (``az_op`` at 33f4ae8):
+     - R38 done; gain 6.39 at ff 1.14 V against the aim of 7 (``az_op``, CI at 639f604):
        open, with R33
    * - F3
      - The kit flags thick-oxide Vdb and Vsb above 1.6 V; a capped boost costs Ron; a

@@ -8,7 +8,7 @@
   faults 316 s, 3 of 3 caught); slice.toml SIGNOFF OPEN (DRC, LVS, extraction pass; the
   extracted slice's overdrive wrong once at ss_cold and residual_offset without a bench
   on the extraction, both on signoff/pending; spec 374 s; the layout fault caught).
-  Within the 60-minute ceiling, over the 30-minute aim.
+  Within CI's 120 minutes, over the 30-minute aim.
 
 - At 3506f68 (the 25 ohm ladder and four-decision overdrive; 24 December 2026, from 15:08
   UTC): 3104 s (51.7 min) of wall time, 259 CPU minutes (`time`: real 51m43.9s, user 258m59s), empty HOME, with `make agree-fine` at ss_cold (three ngspice runs)

@@ -38,7 +38,7 @@ slice is the same; their runs were:
 | of which: preamp offset / (alpha (1 + A)) | sigma <= 1.0 mV | `offset` raw_mv (the stored offset) with `az_op` alpha and gain | stored offset sigma 2.23 / 2.26 / 2.18 mV (same runs); alpha (1 + A) from `az_op` 4.90 / 3.72 / 4.17: **0.45 / 0.61 / 0.52 mV**, within budget |
 | of which: latch offset / (alpha A) (R32) | sigma <= 1.2 mV; R32: alpha A at lat >= 7, StrongARM sigma at its input <= 5 mV, memory < 2 mV | `make latch-offset` (StrongARM and SR latch driven by a real preamp, 30 seeds a corner) with `az_op` gain_vin (alpha A at the start of lat) | alpha A at lat (az_op gain_vin): **4.36 / 3.26 / 3.64**, 3.44 at ff_hot with 1.14 V (aim 7: missed at every corner). StrongARM threshold at its input, the one farther from zero of the two after q = 0 and q = 1: mean -0.12 / -0.15 / -0.10 mV, sigma **5.22 / 5.06 / 7.52 mV** (aim 5 mV: missed; each threshold alone has sigma 3.97 and 3.96 / 3.88 and 4.13 / 5.84 and 5.84 mV). Memory, the threshold after q = 1 less that after q = 0: mean 2.92 / 2.14 / 3.98 mV, largest 5.33 / 4.07 / 6.75 mV, over 2 mV in 24 / 21 / 30 of 30 seeds (aim 2 mV: missed). Referred to VIN through alpha A at lat: **1.20 / 1.55 / 2.07 mV** sigma (budget 1.2 mV: met at tt only, at the limit). At ss_cold 10 seeds had trials that resolved only after lat fell (34 trials); seed 18 ended with a 15.9 mV bracket, the others within 2.1 mV. The bench's lat is 0.8 ns wide at every corner; clkgen gives 683 / 570 / 772 ps (below). The bench drives the latch from its own preamp, so the tap switches do not reach it: its figures are those of 2141653 to the digit |
 | of which: switch charge injection | abs(mean) <= 0.5 mV, sigma <= 0.3 mV | no-mismatch `offset` (`make crossings`, slice at tap 8 on the locked corners) | no-mismatch residual at tap 8 **-0.34 / +0.95 / -0.36 mV** (`make crossings` at a955683): within R16's 1 mV, over this line's 0.5 mV at ss_cold. At taps 1 and 15 -1.19 and +2.08 (tt), **-4.30 and +4.00** (ss_cold), -0.37 and +1.57 mV (ff_hot): the doubled tap switches and C+'s dummy were balanced at mid-rail, and at the ends one half of each tgate conducts (Design failures, item 34); in the record before (e39a18b) -2.97 and +0.61 mV at ss_cold |
-| preamp settling at lat (R33) | within 1 mV input-referred; R33: gain at lat >= 7 at every corner and at ff_hot with 1.14 V | `az_op` gain and settle_mv | gain at the start of lat **8.04 / 7.13 / 6.86**, 6.36 at ff_hot with 1.14 V and 7.60 at tt with 1.14 V (rows preamp_gain and preamp_gain_low_supply, min 6: met; aim 7: missed at ff_hot and at ff_hot with 1.14 V). Settled to **-0.11 / -1.36 / +0.12 mV** (time constant 318 / 616 / 276 ps), +0.08 mV at ff_hot with 1.14 V: within 1 mV at tt and ff_hot, missed at ss_cold (before: -2.39 mV). Tail margin 135 / 90 / 183 mV (154 mV at ff_hot with 1.14 V); latch common mode 0.812 / 0.798 / 0.837 V |
+| preamp settling at lat (R33) | within 1 mV input-referred; R33: gain at lat >= 7 at every corner and at ff_hot with 1.14 V | `az_op` gain and settle_mv | from the clean-clone CI at 639f604 (25 ohm ladder): gain at the start of lat **8.07 / 7.11 / 6.88**, 6.39 at ff_hot with 1.14 V (rows preamp_gain and preamp_gain_low_supply, min 6: met; aim 7: missed at ff_hot and at ff_hot with 1.14 V); 7.60 at tt with 1.14 V (33f4ae8). Settled to **+0.14 / -1.46 / +0.17 mV** (time constant 332 / 610 / 287 ps), +0.13 mV at ff_hot with 1.14 V: within 1 mV at tt and ff_hot, missed at ss_cold. Tail margin 136 / 90 / 184 mV (155 mV at ff_hot with 1.14 V); latch common mode 0.812 / 0.798 / 0.837 V |
 | alpha, C / (C + Cpar) (R31) | aim 0.75 | `az_op` alpha | **0.542 / 0.458 / 0.530**, 0.540 at ff_hot with 1.14 V: missed at every corner (before the tap switches were doubled 0.542 / 0.404 / 0.530: the mid-rail tap switch restores C+'s plate faster at ss_cold). The small-signal alpha of `noise` (an .ac from VIN to the preamp gate) is 0.568 / 0.567 / 0.566 |
 | ladder mismatch (rppd) | 3 sigma tap error <= 2 mV | `make ladder` (`ladder`: DC of the sixteen segments between the references through 5 ohm, each tap against the straight line between the ladder's ends; 100 mismatch samples a corner) | worst tap is tap 8: 3 sigma 0.931 / 0.934 / 0.929 mV (sigma 0.31 mV, mean -0.03 mV, abs(mean) + 3 sigma 0.960 / 0.963 / 0.958 mV); within budget |
 | ladder settling (R34) | R34: every tap within 1 mV of its final value at the sampling instant after a full-scale step | `make ladder-settling` (flash4, VIN alternating VREFN and VREFP every conversion; reads tap 8 only) | tap 8 off by **2.02 / 0.43 / 1.42 mV** at the sampling instants of conversions 5 to 10 (7.87 / 7.44 / 7.64 mV with 100 ohm segments): within R5's 2 mV at ss_cold and ff_hot, over the 1 mV aim at tt and ff_hot |
