@@ -72,7 +72,7 @@ bcs passives).
 | tail Vds minus Vdsat | 136 mV | 90 mV | 184 mV | 0 | met | `az_op` |
 | input divider alpha | 0.54 | 0.45 | 0.53 | aim 0.75 | missed | `az_op` |
 | preamp settling at lat, input-referred | +0.14 mV | -1.46 mV | +0.17 mV | aim 1 mV | met / pending / met | `az_op` |
-| residual offset, abs(mean) + 3 sigma, 30 seeds | 4.66 mV | 6.71 mV | 7.08 mV | 8 mV (aim 5) | met / pending (aim) / pending (aim) | `make offset` at 2a6ee81 (tt, ff_hot) and e24f5aa (ss_cold, whose deck only adds a third try of a failed operating point): mean 0.10, 1.46, 0.11 mV; sigma 1.52, 1.75, 2.32 mV; all 90 seeds valid; the row is judged on the extraction, which has no offset bench yet |
+| residual offset, abs(mean) + 3 sigma, 30 seeds | 4.66 mV | 6.71 mV | 7.08 mV | 8 mV (aim 5) | met / pending (aim) / pending (aim) | `make offset` at d7e90d1 (the same figures as at 2a6ee81 and e24f5aa): mean 0.10, 1.46, 0.11 mV; sigma 1.52, 1.75, 2.32 mV; all 90 seeds valid; the row is judged on the extraction, which has no offset bench yet |
 | tap 8 at the sampling instant after a full-scale conversion, from its DC value | 1.39 mV | 1.79 mV | 0.73 mV | aim 1 mV (R34) | pending (aim) | `make kickback` at 2a6ee81 |
 | no-mismatch residual, tap 8 (taps 1 and 15) | -0.34 mV (-1.19, +2.08) | +0.95 mV (-4.30, +4.00) | -0.36 mV (-0.37, +1.57) | aim +/-1 mV | met at tap 8; pending at the ends | `offset` with no mismatch, `make crossings` at a955683 (the 100 ohm ladder) |
 | encoder through d_cosim, 52 known vectors with bubbles | 0 mismatches | | | 0 | met | `make enc-vectors` (Verilator) |

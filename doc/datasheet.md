@@ -103,7 +103,7 @@ made it. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, wcs passives), f
 | preamp gain at the start of lat | 8.07 | 7.11 | 6.88 | 6 | schematic, `az_op`, CI at 3506f68 |
 | preamp gain at 1.14 V | | | 6.39 | 6 | schematic, `az_op` at vdd = 1.14, CI at 3506f68 |
 | tail device Vds less Vdsat | 136 mV | 90 mV | 184 mV | 0 | schematic, `az_op`, CI at 3506f68 |
-| residual offset, abs(mean) + 3 sigma, 30 seeds | 4.66 mV | 6.71 mV | 7.08 mV | 8 mV | schematic, `make offset` at 2a6ee81 (tt, ff_hot) and e24f5aa (ss_cold) |
+| residual offset, abs(mean) + 3 sigma, 30 seeds | 4.66 mV | 6.71 mV | 7.08 mV | 8 mV | schematic, `make offset` at d7e90d1 |
 | SNDR, -0.5 dBFS near fs/10, worst of five seeds | 25.56 dB | 25.25 dB | 25.63 dB | 23 dB | model, `model`, CI at 3506f68 |
 | SNDR, -0.5 dBFS near fs/2, worst of five seeds | 25.36 dB | 24.88 dB | 25.48 dB | 22 dB (stretch) | model, `model`, CI at 3506f68 |
 | largest code-edge difference, model against transistors, ramp of 1/8 LSB a conversion | 0 LSB | 0.125 LSB | 0 LSB | 0.3 LSB | model and schematic, `agree`, CI at 3506f68 |
@@ -133,9 +133,8 @@ Only the figure after auto-zero binds. Before auto-zero, the preamp and the latc
 together show an input offset of sigma 2.67 mV (tt), 2.58 mV (ss_cold) and 3.01 mV
 (ff_hot) at the preamp gates (`make offset-open`, schematic, seeds 1 to 30, circuit of
 2c02826). After auto-zero the residual threshold error of the slice at tap 8 is the
-figure below (`make offset`, schematic, 30 seeds a corner, all valid; tt and ff_hot at
-2a6ee81, ss_cold at e24f5aa, whose offset deck only adds a third try of a failed
-operating point):
+figure below (`make offset`, schematic, 30 seeds a corner, all valid, at d7e90d1; the
+same figures as at 2a6ee81 and e24f5aa):
 
 | corner | mean | sigma | abs(mean) + 3 sigma |
 |---|---|---|---|
