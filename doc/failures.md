@@ -460,7 +460,9 @@ Each design failure met, its cause and its fix (or its state where the fix is st
     fails on the faulted ladder (timestep too small at VREFP). Fix (c92fea8): the deck
     asks for the transient op alone, at 1 ns steps for 1 us; it converges with and without
     the fault at tt, ss_cold and ff_hot, its taps within 2 uV of a plain op's where that
-    converges (tap 8 0.626256 V with the fault at ss_cold). In the same CI the fit's offset deck at tap 1 had stopped at
+    converges (tap 8 0.626256 V with the fault at ss_cold). The fault is caught at every
+    corner (the model's SNDR near fs/10 20.16 dB at ss_cold; faults 3 of 3 in the
+    clean-clone CI at 639f604). In the CI at 3506f68 the fit's offset deck at tap 1 had stopped at
     ss_cold because cycle 2's 8 mV step after the full-scale cycle did not resolve (the
     preamp's drive at lat -0.23 mV for -9.5 mV): only the full-scale cycle must resolve
     now (3506f68).
