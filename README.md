@@ -234,7 +234,8 @@ the verdict. In CI at 639f604 (a clean clone, empty HOME, exit 0) flash.toml end
 `signoff/pending`) and its faults check caught all three planted faults; slice.toml ended
 in `SIGNOFF OPEN` (DRC, LVS and extraction pass, the layout fault is caught;
 overdrive_4mv on the extraction at ss_cold and residual_offset, which has no bench on the
-extraction yet, are on `signoff/pending`).
+extraction yet, are on `signoff/pending`). CI at 01e776f, after documents only, gave the same verdicts (exit 0,
+2708 s).
 
 ## Documents
 

@@ -1,6 +1,12 @@
 # CI times
 ## Clean-clone runs of this round
 
+- At 01e776f (documents and the reasons in signoff/pending changed since 639f604; 24
+  December 2026, 19:41 to 20:27 UTC): 2708 s (45.1 min) of wall time, 243 CPU minutes
+  (`time`: real 2707.6 s, user 14551.6 s), on 8 cores with no other work, empty HOME;
+  exit 0. The same verdicts as at 639f604: flash.toml SIGNOFF OPEN (spec 1890 s, 16 of
+  17; faults 378 s, 3 of 3 caught), slice.toml SIGNOFF OPEN (spec 417 s).
+
 - At 639f604 (the fit's ladder deck on ngspice's transient op; 24 December 2026, 18:14 to
   18:59 UTC): 2641 s (44.0 min) of wall time, 244 CPU minutes (`time`: real 2640.8 s,
   user 14617.5 s), on 8 cores with no other work, empty HOME; exit 0. flash.toml SIGNOFF
