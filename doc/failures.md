@@ -466,3 +466,45 @@ Each design failure met, its cause and its fix (or its state where the fix is st
     ss_cold because cycle 2's 8 mV step after the full-scale cycle did not resolve (the
     preamp's drive at lat -0.23 mV for -9.5 mV): only the full-scale cycle must resolve
     now (3506f68).
+37. **The extracted slice at tap 8 decides the +4 mV step after a VREFN conversion wrong
+    at ss_cold and at ss, 1.14 V, 105 C (three attempts at the auto-zero loop's settling,
+    unmet).** `signoff sim signoff/slice.toml overdrive` at 20a59f2: one wrong of four at
+    ss_cold (preamp drive at the rise of lat -15.3 mV, VIN 3.8 mV below its 50 ohm source
+    at the sampling instant) and, with `--at temp=105` (the row overdrive_4mv_ss_hot, added
+    to slice.toml at 09333cd), one wrong at ss, 1.14 V, 105 C, wcs passives (drive
+    -5.9 mV). Read in the waveforms of scratch copies of that deck: every conversion starts
+    each of the fifteen preamp gates alpha times the change of VIN away from its az level
+    (127 mV after a full-scale step), and the loop settles through C+, the VIN switch and
+    the shared 50 ohm source with a time constant of about 0.4 ns at ss_cold, against 1.5 ns
+    of az; at the sampling instant the gates' differential still differs by 4.5 mV between
+    the histories after VREFN and after VREFP, and the loop's common-mode current, still
+    flowing, leaves C+'s plate (through the VIN switch and the source) and C-'s (through its
+    az tgates) at different errors. Fitting the gates' differential at the rise of lat over
+    the four steps gives the threshold after each history: +7.2 mV after VREFN and +1.2 mV
+    after VREFP at ss_cold (+7.2 and -0.1 mV at ss, 1.14 V, 105 C), against +2.6 and +2.9 mV
+    at tt and +2.2 and +2.7 mV at ff_hot: the extraction adds about +2.5 mV of static offset
+    at every corner (the schematic's no-mismatch residual is -0.34 / +0.95 / -0.36 mV), and
+    the slow corners add a memory of 6 to 7 mV, so the two thresholds span the whole window
+    between the +4 and the -4 mV steps. Attempts at the loop's settling, each a scratch run
+    of the deck on the extraction at ss_cold and at ss, 1.14 V, 105 C, each leaving the same
+    step wrong at both: (1) the feedback switches and their dummies three times wider: VIN
+    at the sampling instant after VREFN -0.05 mV (settled), memory -4.5 mV, drive -10.6 and
+    -4.5 mV; (2) that with the bias at 75 uA, the preamp tails 1.5 times: memory -2.0 mV,
+    drive -6.7 and -1.2 mV (the best figures); (3) the preamp outputs shorted in both phase
+    gaps (two 4u PMOS in series between outp and outn, gates on aze and cmp), so that each
+    az starts from balanced outputs: VIN after VREFN +0.2 mV, memory -6.8 mV, drive -13.8
+    and -5.1 mV. Further scratch runs for the redesign: C+'s VIN switch doubled (NMOS 8u,
+    PMOS 20u) with C-'s PMOS dummy at 6.5u brings the memory to +0.9 mV at ss_cold (-3.6 mV
+    at ss, 1.14 V, 105 C) and the static offset near zero at ss_cold, and decides all four
+    right at tt, ff_hot and ss, 1.14 V, 105 C but one wrong at ss_cold (the -4 mV step after
+    VREFN: the gates are on the right side at lat, +0.57 mV, and the preamp's output is still
+    +7.9 mV from its swing between the sampling instant and cmp); with the output short of
+    (3) added it is right at ss_cold and one wrong at ss, 1.14 V, 105 C. The dummy that
+    centres the offset at one corner moves it by 3 mV per um at ss_cold and far less at the
+    hot corners; the VIN switch three times wider leaves -3.4 mV of memory at ss, 1.14 V,
+    105 C. An ideal VIN source (1 ohm) reverses the memory (+5.9 mV), so the shared source is
+    a large part of it. Not fixed: both rows stand in signoff/pending as unmet. The fix needs
+    the loop's memory under about 1 mV at the slow corners (a faster loop, or the gates reset
+    with C+ on its tap before az, which takes a phase from clkgen), the plates' paths matched
+    for its common-mode current, the extraction's static offset removed, and the preamp's
+    output reset before cmp: the comparator's redesign.
