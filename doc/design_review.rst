@@ -369,9 +369,9 @@ a955683, named in each state; schematic unless marked).
        full-scale step.
      - ``make kickback`` at taps 1, 8, 15, three corners
      - taps mended, 25 ohm segments: tap 8 1.39, 1.79, 0.73 mV (``make kickback``
-       at 2a6ee81); C+'s plate still 1.65 to 5.02 mV; the extracted slice decides
-       one step wrong at ss_cold, the auto-zero loop's memory (Design failures,
-       item 35)
+       at 2a6ee81); C+'s plate still 1.65 to 5.02 mV. Extracted, tap 8 decides +4 mV
+       after VREFN wrong at ss_cold and at ss, 1.14 V, 105 C: loop memory 6 to 7 mV;
+       unmet after three attempts (Design failures, items 35 and 37)
    * - R35
      - overdrive_ends: tap 1 wrong after VREFP at tt and ss_cold, tap 15 late at
        ss_cold.

@@ -10,8 +10,10 @@ its input capacitors hold the preamplifier's offset and are the sample-and-hold.
 The whole converter runs on transistors and converts the staircase right at every corner.
 The comparator at tap 8 decides a 4 mV step of either sign right after a full-scale
 conversion on either side, at every corner on the schematic and at tt and ff_hot on the
-drawn slice's extraction; at ss_cold the extracted slice decides the +4 mV step after a
-VREFN conversion wrong (row overdrive_4mv, pending). The comparators at taps 1 and 15
+drawn slice's extraction; the extracted slice decides the +4 mV step after a VREFN
+conversion wrong at ss_cold and at ss, 1.14 V, 105 C (rows overdrive_4mv and
+overdrive_4mv_ss_hot, pending and unmet after three attempts at the auto-zero loop's
+settling). The comparators at taps 1 and 15
 decide all four steps right at tt and ff_hot and one wrong each at ss_cold (row
 overdrive_ends, pending). A real-number model fitted from the transistors at each corner
 gives an SNDR of 25.25 dB or more near fs/10 and agrees with the transistors on every code
@@ -89,7 +91,8 @@ In the met column, met is within the limit; missed is outside an aim that
 `signoff/pending` does not list; pending is outside the limit, or not yet judged, and
 listed in `signoff/pending` with its reason: the residual offset under
 slice:spec:residual_offset, the extracted slice's overdrive at ss_cold under
-slice:spec:overdrive_4mv, the ends' overdrive at ss_cold under
+slice:spec:overdrive_4mv and at ss, 1.14 V, 105 C under slice:spec:overdrive_4mv_ss_hot,
+the ends' overdrive at ss_cold under
 flash:spec:overdrive_ends, and the preamp's settling, the kickback and the no-mismatch
 residual under r16_aims. Where the corners differ, the words are for tt / ss_cold /
 ff_hot. A row with no limit has no word.
@@ -97,7 +100,8 @@ ff_hot. A row with no limit has no word.
 Rows kept from the crossings (`make crossings`, schematic): preamp_gain_low_supply, the
 gain at ff_hot with 1.14 V, met; and overdrive_ends, the slice at taps 1 and 15, met at tt
 and ff_hot and missed at ss_cold since the tap switches were doubled (Design failures,
-item 34). The crossings ran on the circuit of a955683 (the 100 ohm ladder) and are
+item 34). On the extraction, slice.toml keeps overdrive_4mv_ss_hot: the slice at tap 8
+at ss, 1.14 V, 105 C with wcs passives, one wrong (pending). The crossings ran on the circuit of a955683 (the 100 ohm ladder) and are
 recorded in `doc/crossings.md`; the error budget's kickback, ladder-settling and offset
 lines ran again on the 25 ohm ladder (`doc/error-budget.md`).
 
@@ -113,9 +117,15 @@ switch. From `signoff run signoff/slice.toml --only drc,lvs` on the four-bar dra
 zero DRC errors and LVS matched (the planted layout fault, a missing via on a StrongARM
 output, was caught by LVS at 961c64c and has not run on this drawing). On its
 extraction (capacitance only) the overdrive row, overdrive_4mv, is met at tt and ff_hot
-(all four decisions right, latch slack 405 and 514 ps) and missed at ss_cold, where the
-+4 mV step after a VREFN conversion is not resolved within lat (`signoff sim
-signoff/slice.toml overdrive` at f86bc5c). The extracted residual offset has no bench
+(all four decisions right, latch slack 405 and 514 ps, at f86bc5c) and missed at ss_cold
+and at ss, 1.14 V, 105 C with wcs passives (the row overdrive_4mv_ss_hot, ss_cold moved to
+105 C with `at`), where tap 8 decides the +4 mV step after a VREFN conversion wrong
+(`signoff sim signoff/slice.toml overdrive` at 20a59f2, with `--at temp=105` for the
+crossing). The cause is the auto-zero loop, unsettled at the sampling instant after a
+full-scale step at the slow corners, on top of about +2.5 mV of static offset that the
+extraction adds: the threshold there is +7.2 mV after a VREFN conversion and +1.2 mV after
+a VREFP one. Three attempts at the loop's settling left the step wrong (Design failures,
+item 37); both rows stay unmet in `signoff/pending`. The extracted residual offset has no bench
 yet, so the converter's benches above still simulate the schematic slice, with its wire
 estimates set to the drawing's extracted totals (Design failures, item 24; Design
 review, R27 and R37).

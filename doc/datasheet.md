@@ -97,7 +97,7 @@ made it. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -40 C, wcs passives), f
 | wrong codes on a 64-conversion mid-code staircase | 0 | 0 | 0 | 0 | schematic, `staircase`, CI at 3506f68 |
 | power (supply, references, bias) | 6.32 mW | 5.62 mW | 7.01 mW | 9 mW at tt | schematic, `staircase`, CI at 3506f68 |
 | wrong decisions on +/-4 mV at tap 8, each sign after a full-scale conversion on the opposite and on the same side (four decisions) | 0 | 0 | 0 | 0 | schematic, `overdrive`, CI at 3506f68 |
-| the same, extracted slice | 0 | 1 | 0 | 0 (open at ss_cold) | extracted slice, `signoff sim signoff/slice.toml overdrive` at f86bc5c; at ss_cold the +4 mV step after a VREFN conversion is not resolved within lat |
+| the same, extracted slice | 0 | 1 | 0 | 0 (unmet at ss_cold) | extracted slice, `signoff sim signoff/slice.toml overdrive` at 20a59f2 (tt and ff_hot also at f86bc5c); at ss_cold tap 8 decides the +4 mV step after a VREFN conversion wrong; at ss, 1.14 V, 105 C with wcs passives (`--at temp=105`) the same step is wrong too |
 | the same at taps 1 and 15 | 0 | 1 at tap 1, 1 at tap 15 | 0 | 0 (open at ss_cold) | schematic, `overdrive` at taps 1 and 15, CI at 3506f68 |
 | auto-zero loop phase margin | 85.2 deg | 79.8 deg | 88.0 deg | 60 deg | schematic, `az_loop`, CI at 3506f68 |
 | preamp gain at the start of lat | 8.07 | 7.11 | 6.88 | 6 | schematic, `az_op`, CI at 3506f68 |
@@ -216,9 +216,12 @@ two tgates, the second in a row flipped above the first, and C+'s dummy of C-'s 
 switches sits beside C+'s switch; the ladder segment is four rppd bars in the strip at
 the left edge, under its tap's decoupling MIM. It is clean in DRC and matched in LVS
 (`signoff run signoff/slice.toml --only drc,lvs`). On its extraction the slice at tap 8 decides all
-four 4 mV steps right at tt and ff_hot (latch slack 405 and 514 ps) and the +4 mV step
-after a VREFN conversion wrong at ss_cold (`signoff sim signoff/slice.toml overdrive` at
-f86bc5c). The extracted slice has no offset bench yet, so every other figure of this
+four 4 mV steps right at tt and ff_hot (latch slack 405 and 514 ps, at f86bc5c), and tap 8
+decides the +4 mV step after a VREFN conversion wrong at ss_cold and at ss, 1.14 V, 105 C
+(`signoff sim signoff/slice.toml overdrive` at 20a59f2): at the slow corners the
+auto-zero loop has not settled by the sampling instant after a full-scale conversion, and
+the threshold of the extracted slice is +7.2 mV after a VREFN conversion against +1.2 mV
+after a VREFP one at ss_cold. These two figures are unmet. The extracted slice has no offset bench yet, so every other figure of this
 sheet comes from the schematic slice, whose wire estimates are the drawing's extracted
 totals.
 

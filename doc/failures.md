@@ -499,7 +499,9 @@ Each design failure met, its cause and its fix (or its state where the fix is st
     right at tt, ff_hot and ss, 1.14 V, 105 C but one wrong at ss_cold (the -4 mV step after
     VREFN: the gates are on the right side at lat, +0.57 mV, and the preamp's output is still
     +7.9 mV from its swing between the sampling instant and cmp); with the output short of
-    (3) added it is right at ss_cold and one wrong at ss, 1.14 V, 105 C. The dummy that
+    (3) added it is right at ss_cold and one wrong at ss, 1.14 V, 105 C; with the feedback
+    switches doubled, or a 2u output short, instead, it is right at tt, ff_hot and ss,
+    1.14 V, 105 C and again wrong on that step at ss_cold (memory 1.7 and 0.4 mV there). The dummy that
     centres the offset at one corner moves it by 3 mV per um at ss_cold and far less at the
     hot corners; the VIN switch three times wider leaves -3.4 mV of memory at ss, 1.14 V,
     105 C. An ideal VIN source (1 ohm) reverses the memory (+5.9 mV), so the shared source is
