@@ -212,7 +212,7 @@ packages when it is missing).
 
 | run | time |
 |---|---|
-| `.ci/run`, the whole CI (`make check`) | 2641 s (44.0 min) of wall time, 244 CPU minutes, at commit 639f604 on 8 cores with no other work; `doc/ci-times.md` gives each bench (the per-bench table there is from 24e9f32) |
+| `.ci/run`, the whole CI (`make check`) | 2734 s (45.6 min) of wall time, 254 CPU minutes, at commit 3974389 on 8 cores with no other work (2641 s at 639f604); `doc/ci-times.md` gives each bench (the per-bench table there is from 24e9f32) |
 | `make test` | 13 s from a clean tree (netlists and co-simulation library built first), 2.6 s once they are built, at commit 52ec32b, on 8 cores shared with other work |
 | one bench at one corner, `make bench` | the staircase at tt about 6.5 minutes; az_loop, overdrive and az_op at tt under a minute (az_op up to 104 s at ff_hot); offset at tt about a minute a sample |
 
@@ -244,8 +244,10 @@ the verdict. In CI at 639f604 (a clean clone, empty HOME, exit 0) flash.toml end
 `signoff/pending`) and its faults check caught all three planted faults; slice.toml ended
 in `SIGNOFF OPEN` (DRC, LVS and extraction pass, the layout fault is caught;
 overdrive_4mv on the extraction at ss_cold and residual_offset, which has no bench on the
-extraction yet, are on `signoff/pending`). CI at 01e776f, after documents only, gave the same verdicts (exit 0,
-2708 s).
+extraction yet, are on `signoff/pending`). CI at 3974389 (a clean clone, empty HOME, exit 0,
+2734 s) gave flash.toml the same verdict and figures; slice.toml, with its new row
+overdrive_4mv_ss_hot (one wrong at ss, 1.14 V, 105 C, on `signoff/pending`), again ended in
+`SIGNOFF OPEN`.
 
 ## Documents
 

@@ -1,6 +1,15 @@
 # CI times
 ## Clean-clone runs of this round
 
+- At 3974389 (the row overdrive_4mv_ss_hot added to slice.toml, the circuit unchanged; 25
+  December 2026, 01:22 to 02:07 UTC): 2734 s (45.6 min) of wall time, 254 CPU minutes
+  (`time`: real 45m34.3s, user 253m49.0s), on 8 cores with no other work, empty HOME;
+  exit 0. flash.toml SIGNOFF OPEN (spec 2059 s, 16 of 17; overdrive_ends at ss_cold, on
+  signoff/pending; faults 320 s, 3 of 3 caught), its figures the same as at 639f604;
+  slice.toml SIGNOFF OPEN (DRC, LVS, extraction pass; spec 335 s: overdrive_4mv wrong once
+  at ss_cold, overdrive_4mv_ss_hot wrong once, residual_offset without a bench on the
+  extraction, all on signoff/pending; the layout fault caught); tcltest 95 passed.
+
 - At 01e776f (documents and the reasons in signoff/pending changed since 639f604; 24
   December 2026, 19:41 to 20:27 UTC): 2708 s (45.1 min) of wall time, 243 CPU minutes
   (`time`: real 2707.6 s, user 14551.6 s), on 8 cores with no other work, empty HOME;
